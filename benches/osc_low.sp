@@ -1,0 +1,21 @@
+osc_low: power-up start-up of the low band (core_even, even mode)
+* ---------------------------------------------------------------------------
+* osc_low.sp  power-up start-up in test mode, low band
+* ---------------------------------------------------------------------------
+
+.include spice/sibro.spice
+
+.param band0=0 band1=0 test_en=1 vtune_step=1 retune_step=1 retune_at=1
++ rst_at=4n
+.include benches/sibro_fixture.spice
+
+.control
+set num_threads=1
+option method=gear
+tran 1p 10n 0 1p
+write osc_low.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
++ v(xdut.xvco.xcores.tail0) v(xdut.xvco.xcores.tail1) v(xdut.xvco.xcores.tail2)
++ v(xdut.bufp) v(xdut.bufn)
+.endc
+
+.end

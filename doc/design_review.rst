@@ -1,0 +1,131 @@
+===================
+SIBRO design review
+===================
+
+1 Method
+========
+
+The plan was reviewed before design work by readers who had no part in it and
+were given only the specification and the plan. Each worked concrete cases
+through it at the worst corner and reported only faults that they could show.
+A second reading of the plan added the three cases of findings 9 to 11. Each
+finding is kept below with its failing case, severity, fix and the test or run
+that covers it. No limit of the specification was eased.
+
+2 Findings
+==========
+
+The table lists every finding. A test named as pending is not built yet and
+stands in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Test buffer too weak
+     - p1 against the mean of the four ports is half the group amplitude, so
+       a 300 mV tank gives the divider about 0.1 V through unity followers.
+     - serious
+     - Resistively loaded gain stage of at least 2.5 up to 41 GHz after the
+       followers.
+     - osc_low, osc_mid and osc_high print the divider-input amplitude
+       (div_in_mv). The chain bench, with iref lowered until the tank reads
+       300 mV, is pending.
+   * - 2
+     - Divider with no start state
+     - With no reset the first divided edge falls 1 to 256 cycles after start,
+       and a free-running static divider reads a dead tank as a frequency.
+     - serious
+     - Reset from rst_n, level-shifted into the vtest domain, holds div_clk
+       low. The chain gives no edge with no input.
+     - div_start (first edge 128 cycles after release at 18.2 and 36 GHz, no
+       edge at rest) and system.
+   * - 3
+     - No level shift into cml2cmos
+     - Divider outputs sit at 1.85 to 2.75 V, so a thin-oxide input would see
+       2.75 V, and div_clk floats at threshold with vtest absent.
+     - serious
+     - AC coupling into a converter biased from vdd with an offset that rests
+       div_clk low.
+     - supply_order make target, pending.
+   * - 4
+     - High band tunes past the tested range
+     - The high band reaches 37 to 39 GHz, past the 36 GHz divider run, and a
+       16-bit count wraps above a 44,900-cycle gate.
+     - serious
+     - div_clk timed at 6.2 ns, buffer and divider budgeted for 16 to 41 GHz,
+       17-bit count.
+     - flow at 6.2 ns, div_range and the counter's 65,535-cycle cases, all
+       pending.
+   * - 5
+     - Base line and tail do not fit under vdd at slow_cold
+     - Vbe of 0.98 V plus 0.15 V of tail leaves 10 mV at 1.14 V, so the tail
+       falls into triode and the amplitude to about 220 mV.
+     - serious
+     - Cores near 0.5 mA per emitter, replica with its collector at vdd, low-drop
+       pMOS pass device, 50 mV margin in the headroom sum.
+     - bias_dc (line margin and each tail's Vds), osc_* at slow_cold.
+   * - 6
+     - Varactor ratio and loss
+     - A short-channel varactor has a Q of 3 to 11 at 35 GHz, which the kit's
+       default rfmode=0 leaves out.
+     - serious
+     - rfmode=1 on every varactor, Q of at least 25, ratio 2.2, tails sized for
+       a tank Q of 9.
+     - varactor_ac (C and Q against vtune at the three band centres).
+   * - 7
+     - Equation (3) of the tri-band reference past its pole
+     - At a coupling of 0.558 the last term of the expansion-mode equation has
+       changed sign.
+     - serious
+     - L_exp taken from the lumped model's inductance matrix.
+     - coil_ac, with rows that fail at 1% off in L or 5% off in Q.
+   * - 8
+     - Bias current over its budget
+     - A replica at core density draws about 1 mA in the high band.
+     - moderate
+     - Budgets of 1.2 mA for bias and 7 mA for the core.
+     - idd (high band, test mode off).
+   * - 9
+     - Band codes and sel bit order undefined
+     - With sel read in reverse, low selects 23.9 GHz and the system run still
+       sees one edge in 17.3 ns.
+     - serious
+     - One band table of code, sel bit, core and frequency. The oscillator,
+       tuning and system benches select the band through sibro_ctrl and fail
+       when the tank frequency lies outside the selected band.
+     - osc_*, tune_* and system.
+   * - 10
+     - System run cannot see the counter register an edge
+     - count and done need a whole gate on the 10 ns clock, so a bench that
+       counts div_clk edges reads 1 with the counter held in reset.
+     - serious
+     - The low two bits of the div_clk-domain Gray count are brought out as
+       edge_lsb[1:0]. edges_registered is decoded from them, and they must read
+       0 during reset.
+     - system.
+   * - 11
+     - Extracted varactors lose rfmode=1
+     - Layout extraction writes terminals and geometry only, so the varactors
+       run with the kit's default and the tank Q rises from about 9 to 12.
+     - serious
+     - Every varactor is a plainly named instance with rfmode=1 on it. The step
+       that puts rfmode=1 back after extraction, fails on any varactor without
+       it and compares extracted and schematic Q is part of the drawn core.
+     - pending with the drawn core.
+
+3 Found sound
+=============
+
+The reviewers found sound the port groups, the cancellation of the base drive
+in the off modes, the mode values and tail currents at Q 12, the loss model
+(about 2 ohm per winding and 633 ohm per port), the peak Vce of active and off
+cores, the varactor gate stress, divider Vce at 2.75 V, the Gray-code crossing
+and the CI time.

@@ -1,0 +1,225 @@
+# ---------------------------------------------------------------------------
+# chain.py  figures of the buffer, divider and converter benches
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from sibro.measure import MeasureError, amplitude, crossings, emit, window, worst
+from sibro.rawfile import RawFileError, read_raw
+
+RATIO = 256
+STAGES = 8
+CHAIN = "xdiv."
+
+# An edge must follow the edge that caused it within these delays, in
+# seconds. The converter is the slow one (about 0.5 ns).
+STAGE_DELAY = 0.3e-9
+CONVERTER_DELAY = 2.0e-9
+
+# A stage can switch a few ps before the zero crossing of its clock, because
+# its clock followers carry the idle offset.
+LEAD = 5e-12
+
+# the idle bench must stay quiet this long after the release, with its input
+# moving by less than REST (kickback through the source resistance)
+IDLE_SPAN = 10e-9
+REST = 10e-3
+
+
+def load(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return read_raw(os.path.join(folder, name))
+
+
+def logic_level():
+    try:
+        return 0.5 * float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_VDD is not set") from error
+
+
+# ---------------------------------------------------------------------------
+# Edge bookkeeping
+# ---------------------------------------------------------------------------
+
+def release_time(raw, level):
+    """Time at which div_rst falls through the logic threshold."""
+    t = raw.scale
+    falls = crossings(t, raw["v(rst)"], level, rising=False)
+    if falls.size != 1:
+        raise MeasureError(f"div_rst falls {falls.size} times, once expected")
+    return float(falls[0])
+
+
+def chain_edges(raw, level, t_from):
+    """Rising and falling edge times of the input, every stage and div_clk."""
+    t = raw.scale
+    signals = [raw["v(inp)"] - raw["v(inn)"]]
+    for stage in range(1, STAGES):
+        signals.append(raw[f"v({CHAIN}s{stage}p)"] - raw[f"v({CHAIN}s{stage}n)"])
+    signals.append(raw["v(dp)"] - raw["v(dn)"])
+    edges = []
+    for signal in signals:
+        rise = crossings(t, signal, 0.0, rising=True)
+        fall = crossings(t, signal, 0.0, rising=False)
+        edges.append((rise[rise > t_from], fall[fall > t_from]))
+    clock = raw["v(div_clk)"]
+    rise = crossings(t, clock, level, rising=True)
+    fall = crossings(t, clock, level, rising=False)
+    edges.append((rise[rise > t_from], fall[fall > t_from]))
+    return edges
+
+
+def cause(times, at, delay, what):
+    """Latest of times before at, which must lie within delay of it."""
+    earlier = times[times < at + LEAD]
+    if earlier.size == 0 or at - earlier[-1] > delay:
+        raise MeasureError(f"{what} at {at * 1e9:.3f} ns has no cause within {delay * 1e9:.2f} ns")
+    return float(earlier[-1])
+
+
+def input_edge(edges, stage, at, rising=True):
+    """Index of the input rising edge that caused an edge of a stage.
+
+    Stage 1 toggles on a rising input and every later stage on a falling edge
+    of the stage before, because each takes its clock with the polarity
+    swapped. Stage STAGES + 1 stands for div_clk, which follows the last
+    stage with the same polarity (rising selects which).
+    """
+    if stage == STAGES + 1:
+        at = cause(edges[STAGES][0 if rising else 1], at, CONVERTER_DELAY, "div_clk edge")
+        stage = STAGES
+    while stage > 1:
+        at = cause(edges[stage - 1][1], at, STAGE_DELAY, f"stage {stage} edge")
+        stage -= 1
+    at = cause(edges[0][0], at, STAGE_DELAY, "stage 1 edge")
+    return int(np.searchsorted(edges[0][0], at))
+
+
+def clock_edges(edges, rising):
+    return edges[STAGES + 1][0 if rising else 1]
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def ratio_cycles(raw, level):
+    """Input cycles between successive div_clk edges, the one farthest from RATIO.
+
+    Each div_clk edge is traced back through the chain to the input edge
+    that caused it. The converter's delay changes by tens of ps between the
+    first edge after the reset and later ones, which would move a plain count
+    between div_clk edges by a cycle.
+    """
+    t_from = release_time(raw, level)
+    edges = chain_edges(raw, level, t_from)
+    intervals = []
+    for rising in (True, False):
+        sources = [input_edge(edges, STAGES + 1, at, rising) for at in clock_edges(edges, rising)]
+        intervals += [b - a for a, b in zip(sources[:-1], sources[1:])]
+    if not intervals:
+        raise MeasureError("fewer than two div_clk edges of either polarity")
+    deviations = [abs(interval - RATIO) for interval in intervals]
+    return intervals[deviations.index(worst(deviations, "max"))]
+
+
+def first_edge_cycles(raw, level):
+    """Input cycles from the first toggle after the release to the first div_clk rise."""
+    t_from = release_time(raw, level)
+    edges = chain_edges(raw, level, t_from)
+    toggles = np.sort(np.concatenate(edges[1]))
+    if toggles.size == 0:
+        raise MeasureError("the first stage never toggles after the release")
+    start = input_edge(edges, 1, float(toggles[0]))
+    rises = clock_edges(edges, True)
+    if rises.size == 0:
+        raise MeasureError("div_clk never rises after the release")
+    return input_edge(edges, STAGES + 1, float(rises[0])) - start + 1
+
+
+def idle_edges(raw, level):
+    """div_clk rising edges with no input over IDLE_SPAN after the release."""
+    t = raw.scale
+    t_from = release_time(raw, level)
+    if t[-1] < t_from + IDLE_SPAN:
+        raise MeasureError(f"run ends {(t[-1] - t_from) * 1e9:.1f} ns after the release")
+    span, signal = window(t, raw["v(inp)"] - raw["v(inn)"], t_from, t_from + IDLE_SPAN)
+    if np.ptp(signal) > REST:
+        raise MeasureError(f"the idle input moves by {np.ptp(signal) * 1e3:.1f} mV")
+    span, clock = window(t, raw["v(div_clk)"], t_from, t_from + IDLE_SPAN)
+    return crossings(span, clock, level, rising=True).size
+
+
+def mean_ma(raw, vector, t_from):
+    t, current = window(raw.scale, raw[vector], t_from, None)
+    return float(np.trapezoid(current, t) / (t[-1] - t[0])) * 1e3
+
+
+def output_mv(raw, t_from):
+    t = raw.scale
+    out = raw["v(outp)"] - raw["v(outn)"]
+    return amplitude(t, out, t_from=t_from, t_to=t[-1]) * 1e3
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+BUFFER_STEADY = 1e-9
+BUFFER_GAIN_TANK = 0.02
+BUFFER_BANDS = ("low", "mid", "high")
+
+
+def div():
+    raw = load("div.raw")
+    level = logic_level()
+    emit("in_cycles_per_edge", ratio_cycles(raw, level))
+    # a source delivering current reads negative
+    emit("vtest_ma", -mean_ma(raw, "i(vt)", release_time(raw, level)))
+
+
+def start():
+    level = logic_level()
+    emit("first_edge_cycles_18g2", first_edge_cycles(load("start_18g2.raw"), level))
+    emit("first_edge_cycles_36g", first_edge_cycles(load("start_36g.raw"), level))
+    emit("idle_edges", idle_edges(load("start_idle.raw"), level))
+
+
+def buffer():
+    # small-signal gain: p1 against the mean is half the tank amplitude
+    for tag in ("16g", "41g"):
+        raw = load(f"buffer_gain_{tag}.raw")
+        t_from = raw.scale[-1] - BUFFER_STEADY
+        emit(f"gain_{tag}", output_mv(raw, t_from) * 1e-3 / (BUFFER_GAIN_TANK / 2))
+    for band in BUFFER_BANDS:
+        for tank in ("300", "600"):
+            raw = load(f"buffer_{band}_{tank}.raw")
+            emit(f"out_{band}_{tank}_mv", output_mv(raw, raw.scale[-1] - BUFFER_STEADY))
+    raw = load("buffer_low_300.raw")
+    # vmb is an ammeter in the buffer's own vtest feed
+    emit("vtest_ma", mean_ma(raw, "i(vmb)", raw.scale[-1] - BUFFER_STEADY))
+
+
+BENCHES = {"div": div, "start": start, "buffer": buffer}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m sibro.post.chain {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (MeasureError, RawFileError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

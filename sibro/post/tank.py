@@ -1,0 +1,157 @@
+# ---------------------------------------------------------------------------
+# tank.py  figures of the oscillator, varactor and bias benches
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from sibro.bands import BANDS, check_end, group_difference, in_window
+from sibro.measure import MeasureError, amplitude, emit, frequency, peak, worst
+from sibro.rawfile import RawFileError, read_raw
+
+PORTS = ("p1", "p2", "p3", "p4")
+TAILS = ("tail0", "tail1", "tail2")
+MACRO = "xdut."
+CORES = "xvco.xcores."
+
+# time windows of the transient benches, in seconds
+OSC_END = 10e-9
+OSC_STEADY = 3e-9
+TUNE_ENDS = {"bottom": 8e-9, "top": 12e-9}
+TUNE_STEADY = 2e-9
+IDD_END = 8e-9
+BIAS_END = 4e-9
+BIAS_STEADY = 0.5e-9
+SUPPLY_UP = 0.2e-9
+
+# a tank below this is not taken as oscillating, and one above this is not
+# taken as standing
+LEAST_SWING = 0.05
+MOST_STANDING = 0.01
+
+VARACTOR_FREQUENCIES = ((18.5e9, "18g5"), (23.9e9, "23g9"), (34.75e9, "34g75"))
+VARACTOR_SETTINGS = (("vtbottom", "vt0p1"), ("vtmid", "vtmid"), ("vttop", "vttop"))
+
+
+def load(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return read_raw(os.path.join(folder, name))
+
+
+def steady_tone(raw, band, end, steady):
+    """Frequency in GHz and amplitude in V between the band's groups."""
+    t = check_end(raw, end)
+    tank = group_difference(raw, band, MACRO)
+    swing = amplitude(t, tank, t_from=end - steady, t_to=end)
+    if swing < LEAST_SWING:
+        raise MeasureError(f"{band} band tank swings {swing * 1e3:.1f} mV, it is not oscillating")
+    freq = frequency(t, tank, t_from=end - steady, t_to=end) * 1e-9
+    return freq, swing
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def osc(band):
+    raw = load(f"osc_{band}.raw")
+    freq, swing = steady_tone(raw, band, OSC_END, OSC_STEADY)
+    t = raw.scale
+
+    # every core collector sits on a port and every emitter on a tail
+    vce = [peak(t, raw[f"v({MACRO}{port})"] - raw[f"v({MACRO}{CORES}{tail})"],
+                t_from=SUPPLY_UP)
+           for port in PORTS for tail in TAILS]
+    divider_in = raw[f"v({MACRO}bufp)"] - raw[f"v({MACRO}bufn)"]
+    emit("freq_ghz", freq)
+    emit("vce_peak_v", worst(vce, "max"))
+    emit("div_in_mv", amplitude(t, divider_in, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e3)
+    in_window(band, freq)
+    emit("amp_mv", swing * 1e3)
+
+
+def tune(band):
+    raw = load(f"tune_{band}.raw")
+    ends = {}
+    for setting, end in TUNE_ENDS.items():
+        freq, _ = steady_tone(raw, band, end, TUNE_STEADY)
+        in_window(band, freq)
+        ends[setting] = freq
+    t = raw.scale
+    coarse = raw[f"v({MACRO}xvco.coarse{BANDS[band].core})"]
+    gate = [peak(t, raw[f"v({MACRO}{port})"] - coarse, t_from=SUPPLY_UP) for port in PORTS]
+    emit("f_vt_bottom_ghz", ends["bottom"])
+    emit("f_vt_top_ghz", ends["top"])
+    emit("fmin_ghz", worst(ends.values(), "min"))
+    emit("fmax_ghz", worst(ends.values(), "max"))
+    emit("varactor_vgs_peak_v", worst(gate, "max"))
+
+
+def idd():
+    raw = load("idd.raw")
+    steady_tone(raw, "high", IDD_END, TUNE_STEADY)
+    t = raw.scale
+    last = (t >= IDD_END - 1e-9) & (t <= IDD_END)
+    current = -np.trapezoid(raw["i(vsup_vdd)"][last], t[last]) / (t[last][-1] - t[last][0])
+    emit("idd_core_ma", current * 1e3)
+
+
+def varactor():
+    ratio_top = {}
+    for raw_name, figure in VARACTOR_SETTINGS:
+        raw = load(f"varactor_{raw_name}.raw")
+        frequencies = np.real(raw.scale)
+        admittance = -raw["i(vp1)"]
+        for target, label in VARACTOR_FREQUENCIES:
+            index = np.nonzero(np.isclose(frequencies, target, rtol=1e-6))[0]
+            if index.size != 1:
+                raise MeasureError(f"{raw_name}: no point at {target / 1e9} GHz")
+            y = admittance[index[0]]
+            if y.imag <= 0 or y.real <= 0:
+                raise MeasureError(f"{raw_name}: port admittance {y} is not a lossy capacitor")
+            capacitance = y.imag / (2 * math.pi * target)
+            emit(f"c_ff_{figure}_{label}", capacitance * 1e15)
+            emit(f"q_{figure}_{label}", y.imag / y.real)
+            ratio_top.setdefault(label, {})[figure] = capacitance
+    for _, label in VARACTOR_FREQUENCIES:
+        emit(f"cratio_{label}", ratio_top[label]["vt0p1"] / ratio_top[label]["vttop"])
+
+
+def bias():
+    drops = []
+    for band in BANDS:
+        raw = load(f"bias_{band}.raw")
+        t = check_end(raw, BIAS_END)
+        window = (t >= BIAS_END - BIAS_STEADY) & (t <= BIAS_END)
+        tank = group_difference(raw, band)[window]
+        if 0.5 * (tank.max() - tank.min()) > MOST_STANDING:
+            raise MeasureError(f"the {band} band core started, so the point is not a standing one")
+        tail = TAILS[BANDS[band].core]
+        drop = float(np.mean(raw["v(vdd)"][window] - raw["v(xvco.line)"][window]))
+        vds = float(np.mean(raw[f"v({CORES}{tail})"][window]))
+        drops.append(drop)
+        emit(f"vds_tail_{band}_v", vds)
+    emit("line_margin_mv", worst(drops, "max") * 1e3)
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] in ("osc", "tune") and argv[2] in BANDS:
+        {"osc": osc, "tune": tune}[argv[1]](argv[2])
+    elif len(argv) == 2 and argv[1] in ("idd", "varactor", "bias"):
+        {"idd": idd, "varactor": varactor, "bias": bias}[argv[1]]()
+    else:
+        raise MeasureError("usage: python3 -m sibro.post.tank osc|tune low|mid|high, "
+                           "or idd|varactor|bias")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, RawFileError, ValueError, KeyError) as error:
+        print(f"tank: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+* ----------------------------------------------------------------------------
+* sibro_divider.spice  divide-by-256 CML chain with reset
+* ----------------------------------------------------------------------------
+
+.subckt sibro_divider inp inn rst outp outn ibias tst vtest vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias lines
+* ----------------------------------------------------------------------------
+
+* reference
+xmpd   ibias ibias vtest vtest sg13_hv_pmos w=10u l=0.45u ng=1        $ 100 uA from the idiv sink
+xrk    ibias vss vss rhigh w=0.5e-6 l=500e-6 m=1 b=0                  $ 1.4 Mohm keeps 1 uA with tst low
+
+* Each gate line is driven by a follower, because sixteen tails load it with
+* more than 1 pF and a plain diode takes tens of ns to charge it.
+xmpt   dt ibias vtest vtest sg13_hv_pmos w=5u l=0.45u ng=1            $ 50 uA tail reference
+xmnt   dt nbias vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ same geometry as the tail unit
+xqt    vtest dt nbias vss npn13G2 Nx=1
+xmst   nbias nbias vss vss sg13_lv_nmos w=16u l=0.13u ng=4            $ 200 uA follower load, 1 ns settling
+
+xmpf   df ibias vtest vtest sg13_hv_pmos w=5u l=0.45u ng=1            $ 50 uA follower reference
+xmnf   df nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xqf    vtest df nbiasf vss npn13G2 Nx=1
+xmsf   nbiasf nbiasf vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+
+* ----------------------------------------------------------------------------
+* Reset level shift
+* ----------------------------------------------------------------------------
+
+* run = not rst and tst
+xit1   tstn tst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xit2   tstn tst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xno1   no1 rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xno2   run0 tstn no1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xno3   run0 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xno4   run0 tstn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xib1   runb run0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xib2   runb run0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xib3   run runb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xib4   run runb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* Stage 1 is released last, about 0.3 ns after the others. Its clock runs
+* during the reset, and its first toggles must meet a stage 2 that already
+* has its full tail current.
+xrd    run rund vss rppd w=0.5e-6 l=19e-6 m=1 b=0                     $ 10 kohm
+xcd    rund vss cap_cmim w=4e-6 l=4e-6                                $ 24 fF, 0.25 ns
+xid1   run1b rund vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid2   run1b rund vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xid3   run1 run1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xid4   run1 run1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* hold lines, one low-density Vbe below vtest and so above every clock high
+xry    vtest hold0 vss rppd w=0.5e-6 l=38e-6 m=1 b=0                  $ 20 kohm pull-up
+xqy    vtest hold0 hold vss npn13G2 Nx=10                             $ low density, 0.1 V above the clock followers
+xmy    hold nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1             $ 25 uA keeps the follower on
+xmsw   hold0 run vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmpl   hold run vss vss sg13_hv_nmos w=10u l=0.45u ng=2               $ 0.5 mA, 0.2 ns release of stages 2 to 8
+
+xry1   vtest hold01 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xqy1   vtest hold01 hold1 vss npn13G2 Nx=10
+xmy1   hold1 nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmsw1  hold01 run1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmpl1  hold1 run1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+
+* each stage toggles on the falling edge of the one before, so the chain counts up
+xs1    inp inn hold1 s1p s1n nbias nbiasf vtest vss sibro_div2
+xs2    s1n s1p hold s2p s2n nbias nbiasf vtest vss sibro_div2
+xs3    s2n s2p hold s3p s3n nbias nbiasf vtest vss sibro_div2
+xs4    s3n s3p hold s4p s4n nbias nbiasf vtest vss sibro_div2
+xs5    s4n s4p hold s5p s5n nbias nbiasf vtest vss sibro_div2
+xs6    s5n s5p hold s6p s6n nbias nbiasf vtest vss sibro_div2
+xs7    s6n s6p hold s7p s7n nbias nbiasf vtest vss sibro_div2
+xs8    s7n s7p hold outp outn nbias nbiasf vtest vss sibro_div2
+
+.ends

@@ -1,0 +1,49 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------
+* sibro_latch.sym  CML D-latch with forced reset
+* ------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
+T {@symname} -60 60 0 0 0.3 0.3 {}
+T {@name} 60 -40 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=dp dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=dn dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=ck dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=ckb dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=qp dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=qn dir=out}
+B 5 -102.5 77.5 -97.5 82.5 {name=rst dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=nbias dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=vtest dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
+L 7 -100 0 -80 0 {}
+T {dp} -75 -5 0 0 0.15 0.15 {}
+L 7 -100 20 -80 20 {}
+T {dn} -75 15 0 0 0.15 0.15 {}
+L 7 -100 40 -80 40 {}
+T {ck} -75 35 0 0 0.15 0.15 {}
+L 7 -100 60 -80 60 {}
+T {ckb} -75 55 0 0 0.15 0.15 {}
+L 7 -100 80 -80 80 {}
+T {rst} -75 75 0 0 0.15 0.15 {}
+L 7 -100 100 -80 100 {}
+T {nbias} -75 95 0 0 0.15 0.15 {}
+L 7 80 0 100 0 {}
+T {qp} 75 -5 0 1 0.15 0.15 {}
+L 7 80 20 100 20 {}
+T {qn} 75 15 0 1 0.15 0.15 {}
+L 7 80 40 100 40 {}
+T {vtest} 75 35 0 1 0.15 0.15 {}
+L 7 80 60 100 60 {}
+T {vss} 75 55 0 1 0.15 0.15 {}
