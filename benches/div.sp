@@ -34,7 +34,8 @@ xmcnv  iconv nref 0 0 sg13_hv_nmos w=10u l=1u ng=1
 * Input like the buffer output
 * ----------------------------------------------------------------------------
 
-* 150 mV peak between outp and outn, common mode 0.18 V below vtest, 160 ohm
+* 150 mV peak between outp and outn, the buffer's budget for a 300 mV tank,
+* on a common mode 0.18 V below vtest through 160 ohm
 vsp    sp vtest dc -0.18 sin(-0.18 {amp/2} {fin} {t0})
 vsn    sn vtest dc -0.18 sin(-0.18 {-amp/2} {fin} {t0})
 xrsp   sp inp 0 rppd w=1e-6 l=0.35e-6 m=1 b=0

@@ -16,7 +16,7 @@ set num_threads=1
 option method=gear
 tran 1p 17.5n
 write system.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
-+ v(rst_n) v(div_clk) v(edge0) v(edge1)
++ v(rst_n) v(div_clk) v(edge0) v(edge1) i(vsup_vtest)
 .endc
 
 .end

@@ -5,12 +5,14 @@ SIBRO design review
 1 Method
 ========
 
-The plan was reviewed before design work by readers who had no part in it and
-were given only the specification and the plan. Each worked concrete cases
-through it at the worst corner and reported only faults that they could show.
-A second reading of the plan added the three cases of findings 9 to 11. Each
-finding is kept below with its failing case, severity, fix and the test or run
-that covers it. No limit of the specification was eased.
+The plan was reviewed before design work in three readings of the specification
+and the plan, each looking for one kind of failure (ordinary operation, limits
+with errors and mode changes, and budgets), with cases worked by hand at the
+four corners; the SIBRO design review records the eight faults that they found.
+A second reading of the plan, in which nothing was simulated, added the three
+cases of findings 9 to 11. Each finding is kept below with its failing case,
+severity, fix and the test or run that covers it. No limit of the specification
+was eased.
 
 2 Findings
 ==========
@@ -44,7 +46,9 @@ stands in the sign-off pending list.
        and a free-running static divider reads a dead tank as a frequency.
      - serious
      - Reset from rst_n, level-shifted into the vtest domain, holds div_clk
-       low. The chain gives no edge with no input.
+       low. The chain gives no edge with no input: a peak detector on the
+       divider input holds the first stage in reset while the input is still
+       (design failure 10).
      - div_start (first edge 128 cycles after release at 18.2 and 36 GHz, no
        edge at rest) and system.
    * - 3

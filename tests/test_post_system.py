@@ -16,7 +16,7 @@ VDD = 1.2
 STEP = 0.5e-12
 RUN = 17.5e-9
 NAMES = ["v(xdut.p1)", "v(xdut.p2)", "v(xdut.p3)", "v(xdut.p4)",
-         "v(rst_n)", "v(div_clk)", "v(edge0)", "v(edge1)"]
+         "v(rst_n)", "v(div_clk)", "v(edge0)", "v(edge1)", "i(vsup_vtest)"]
 
 
 def ramp(t, at, width=50e-12):
@@ -52,6 +52,8 @@ def run_waves(freq=18.5e9, groups=(("p1", "p2"), ("p3", "p4")), release=4e-9,
         code[t >= at] = gray[count]
     waves["v(edge0)"] = VDD * (code & 1)
     waves["v(edge1)"] = VDD * (code >> 1)
+    # the test supply delivers 20 mA, which ngspice reads as -20 mA
+    waves["i(vsup_vtest)"] = np.full_like(t, -20e-3)
     return t, {name: waves[name] for name in NAMES}
 
 
@@ -75,6 +77,7 @@ def test_known_run(tmp_path):
     assert figures["first_edge_ns"] == pytest.approx(11.025, abs=0.01)
     assert figures["first_edge_cycles"] == pytest.approx(7.025 * 18.5, abs=1)
     assert figures["edges_registered"] == 1
+    assert figures["vtest_ma"] == pytest.approx(20, rel=1e-6)
 
 
 def test_mid_band_tank_fails_in_low_band(tmp_path):

@@ -275,7 +275,7 @@ C {lab_pin.sym} 120 1590 0 0 {name=l_R5_M lab=outn}
 T {load 160 ohm} 80 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 1560 0 0 {name=R6
 w=1e-6
-l=0.14e-6
+l=0.35e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -283,7 +283,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 1530 0 0 {name=l_R6_P lab=vtest}
 C {lab_pin.sym} 380 1590 0 0 {name=l_R6_M lab=outp}
-T {106 ohm, outp rests 60 mV high so the divider never free-runs} 340 1610 0 0 0.2 0.2 {}
+T {load 160 ohm} 340 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1560 0 0 {name=M7
 l=0.45u
 w=10u

@@ -86,6 +86,12 @@ def main(argv):
     edges = registered_edges(t, raw["v(edge0)"], raw["v(edge1)"], release, level)
     emit("edges_registered", edges)
 
+    # test-supply current of buffer, divider and converter bias, settled;
+    # a source delivering current reads negative
+    last = (t >= run_end - SETTLED) & (t <= run_end)
+    current = -np.trapezoid(raw["i(vsup_vtest)"][last], t[last]) / (t[last][-1] - t[last][0])
+    emit("vtest_ma", current * 1e3)
+
 
 if __name__ == "__main__":
     try:

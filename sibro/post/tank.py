@@ -60,19 +60,29 @@ def steady_tone(raw, band, end, steady):
 
 def osc(band):
     raw = load(f"osc_{band}.raw")
-    freq, swing = steady_tone(raw, band, OSC_END, OSC_STEADY)
-    t = raw.scale
+    t = check_end(raw, OSC_END)
+    tank = group_difference(raw, band, MACRO)
+    swing = amplitude(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END)
 
     # every core collector sits on a port and every emitter on a tail
     vce = [peak(t, raw[f"v({MACRO}{port})"] - raw[f"v({MACRO}{CORES}{tail})"],
                 t_from=SUPPLY_UP)
            for port in PORTS for tail in TAILS]
     divider_in = raw[f"v({MACRO}bufp)"] - raw[f"v({MACRO}bufn)"]
-    emit("freq_ghz", freq)
+    emit("amp_mv", swing * 1e3)
     emit("vce_peak_v", worst(vce, "max"))
     emit("div_in_mv", amplitude(t, divider_in, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e3)
+
+    # A tank that has not started has no frequency: its amplitude stands
+    # as printed, so the start-up row fails on it, and freq_ghz is left out,
+    # so every frequency row of the band fails for want of a figure.
+    if swing < LEAST_SWING:
+        print(f"tank: {band} band tank swings {swing * 1e3:.1f} mV, it is not oscillating; "
+              "no frequency printed", file=sys.stderr)
+        return
+    freq = frequency(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e-9
+    emit("freq_ghz", freq)
     in_window(band, freq)
-    emit("amp_mv", swing * 1e3)
 
 
 def tune(band):
