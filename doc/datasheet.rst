@@ -171,7 +171,304 @@ of the model. The expansion-mode value comes from the model's inductance matrix.
 4 Electrical characteristics
 ============================
 
-DATASHEET_TABLE
+Every row of the specification and of the project's own configuration is
+listed, with the run that made its figures. The table between the results
+markers is written by python3 -m sibro.results from the run's spec folder. A row
+that reads "not measured" has a corner at which its bench gave no figure; the
+sign-off pending list says which corner and why. Rows of the model, the
+counter's benches and its flow are not built yet.
+
+.. figure:: system_typ.png
+
+   Whole-circuit run at typ (system bench): low-band start-up after the 3 ns
+   kick, reset release at 4 ns, the first divided edge and the counter's
+   edge_lsb[0] registering it.
+
+.. results-begin
+
+From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 10 22 28
+
+   * - Row
+     - Limit
+     - typ
+     - Worst (where)
+     - Status
+   * - low_band_bottom
+     - at most 18.2 GHz
+     - 17.83
+     - 17.862 (fast)
+     - met on the schematic
+   * - low_band_top
+     - at least 18.8 GHz
+     - 19.34
+     - 19.055 (slow)
+     - met on the schematic
+   * - mid_band_bottom
+     - at most 23.5 GHz
+     - 23.07
+     - 23.169 (fast)
+     - met on the schematic
+   * - mid_band_top
+     - at least 24.3 GHz
+     - 25.02
+     - 24.591 (slow)
+     - met on the schematic
+   * - high_band_bottom
+     - at most 34.3 GHz
+     - 33.25
+     - 33.487 (fast)
+     - met on the schematic
+   * - high_band_top
+     - at least 35.2 GHz
+     - 36.07
+     - 35.397 (slow)
+     - met on the schematic
+   * - mid_band_bottom_stretch
+     - at most 23 GHz
+     - 23.07
+     - 23.169 (fast)
+     - missed on the schematic (stretch)
+   * - mid_band_top_stretch
+     - at least 24.5 GHz
+     - 25.02
+     - 24.591 (slow)
+     - met on the schematic (stretch)
+   * - startup_low
+     - at least 300 mV
+     - 601.9
+     - 473 (slow_cold)
+     - met on the schematic
+   * - startup_mid
+     - at least 300 mV
+     - 604.6
+     - 476.74 (slow_cold)
+     - met on the schematic
+   * - startup_high
+     - at least 300 mV
+     - 532.1
+     - 411.5 (slow_cold)
+     - met on the schematic
+   * - startup_mid_mismatch
+     - at least 300 mV
+     - 604.6
+     - 591.71 (typ sample 6)
+     - met on the schematic
+   * - vce_low
+     - at most 1.6 V
+     - 1.004
+     - 1.0603 (fast)
+     - met on the schematic
+   * - vce_mid
+     - at most 1.6 V
+     - 1.038
+     - 1.0865 (fast)
+     - met on the schematic
+   * - vce_high
+     - at most 1.6 V
+     - 1.07
+     - 1.1283 (fast)
+     - met on the schematic
+   * - core_current
+     - at most 10 mA
+     - 6.733
+     - 6.7334 (typ)
+     - met on the schematic
+   * - divider_ratio
+     - at least 256, at most 256 cycles
+     - 256
+     - -
+     - not measured
+   * - divider_ratio_mismatch
+     - at least 256, at most 256 cycles
+     - 256
+     - 256 (typ sample 1)
+     - met on the schematic
+   * - phase_noise
+     - at most -92 dBc/Hz
+     - -
+     - -
+     - not measured
+   * - phase_noise_stretch
+     - at most -98 dBc/Hz
+     - -
+     - -
+     - not measured (stretch)
+   * - model_agreement
+     - at most 2 %
+     - -
+     - -
+     - not measured
+   * - function_typ
+     - at least 1, at most 1 edges
+     - 1
+     - 1 (typ)
+     - met on the schematic
+   * - function
+     - at least 1, at most 1 edges
+     - 1
+     - -
+     - not measured
+   * - counter_low
+     - at most 1 counts
+     - -
+     - -
+     - not measured
+   * - counter_mid
+     - at most 1 counts
+     - -
+     - -
+     - not measured
+   * - counter_high
+     - at most 1 counts
+     - -
+     - -
+     - not measured
+   * - logic_bench
+     - at most 0 failures
+     - -
+     - -
+     - not measured
+   * - logic_reset
+     - at most 0 outputs
+     - -
+     - -
+     - not measured
+   * - flow_route
+     - at most 0 violations
+     - -
+     - -
+     - not measured
+   * - flow_derate
+     - at least 5 %
+     - -
+     - -
+     - not measured
+   * - flow_setup_slow
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - flow_hold_slow
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - flow_setup_fast
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - flow_hold_fast
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - coil_l_low
+     - at least 293.04, at most 298.96 pH
+     - 296
+     - 296 (typ)
+     - met
+   * - coil_l_mid
+     - at least 175.23, at most 178.77 pH
+     - 177
+     - 177 (typ)
+     - met
+   * - coil_l_high
+     - at least 83.16, at most 84.84 pH
+     - 84
+     - 84 (typ)
+     - met
+   * - coil_q_low
+     - at least 11.4, at most 12.6
+     - 12
+     - 12 (typ)
+     - met
+   * - coil_q_mid
+     - at least 11.4, at most 12.6
+     - 12
+     - 12 (typ)
+     - met
+   * - coil_q_high
+     - at least 11.4, at most 12.6
+     - 12
+     - 12 (typ)
+     - met
+   * - varactor_q_high
+     - at least 25
+     - 10.12
+     - 9.759 (fast)
+     - missed on the schematic
+   * - bias_line_drop
+     - at most 30 mV
+     - 0.8456
+     - 3.1132 (slow)
+     - met on the schematic
+   * - bias_tail_low
+     - at least 0.15 V
+     - 0.3625
+     - 0.25399 (slow_cold)
+     - met on the schematic
+   * - bias_tail_mid
+     - at least 0.15 V
+     - 0.3498
+     - 0.2449 (slow_cold)
+     - met on the schematic
+   * - bias_tail_high
+     - at least 0.15 V
+     - 0.3288
+     - 0.23089 (slow_cold)
+     - met on the schematic
+   * - divider_input_low
+     - at least 150 mV
+     - 405.5
+     - 283.21 (slow_cold)
+     - met on the schematic
+   * - divider_input_mid
+     - at least 150 mV
+     - 399
+     - 267.9 (slow)
+     - met on the schematic
+   * - divider_input_high
+     - at least 150 mV
+     - 355.5
+     - 207.16 (slow)
+     - met on the schematic
+   * - buffer_gain_16g
+     - at least 2.5
+     - 4.038
+     - 2.8921 (slow)
+     - met on the schematic
+   * - buffer_gain_41g
+     - at least 2.5
+     - 2.761
+     - 1.5799 (slow)
+     - missed on the schematic
+   * - divider_start_18g2
+     - at least 128, at most 128 cycles
+     - 128
+     - -
+     - not measured
+   * - divider_start_36g
+     - at least 128, at most 128 cycles
+     - 128
+     - -
+     - not measured
+   * - divider_idle
+     - at most 0 edges
+     - 0
+     - -
+     - not measured
+   * - test_current
+     - at most 30 mA
+     - 22.18
+     - -
+     - not measured
+
+.. results-end
 
 5 Counter
 =========
@@ -188,9 +485,13 @@ gate at 41 GHz. div_clk may run with a period down to 6.2 ns.
 
 With test_en high and a valid band, tst biases the buffer, the divider and the
 converter. While rst_n is low, band is 11 or tst is low, the divider is held in
-reset and div_clk stays low. After rst_n rises the first divided edge comes 128
-tank cycles later, once the divider's input is running. The chain gives no edge
-with no input.
+reset and div_clk stays low. After the divider's reset is released its first
+stage starts on the next input cycle, and div_clk rises 128 input cycles later
+(div_start, at 18.2 and 36 GHz). Seen from rst_n, the reset path and the
+converter add about 1.6 ns: the whole-circuit run at typ shows the first
+divided edge 157 tank cycles after rst_n rises (system bench, typ, the run named
+in section 4). The first stage is held in reset while the divider's input is
+still, so the chain gives no edge with no input and a dead tank reads zero.
 
 The benches start the oscillator with a stated 10 uA, 10 ps current pulse into
 p1 at 3 ns, because ngspice devices make no noise in a transient.

@@ -98,3 +98,20 @@ level, and the comparator's switch sits under the release switch of stage 1.
 A first comparator drove the release line from an npn collector that had no
 headroom under the switch, and a second saturated its switch pair into a pMOS
 diode; the third, with its first stage's loads taken 0.5 V below vtest, works.
+
+11 Divider bias lines settled in tens of ns
+===========================================
+
+Each tail and follower gate line of the divider carries sixteen devices, more
+than 1 pF, and a plain diode-connected reference charged it in tens of ns after
+tst rose, so the chain was not biased when the reset was released. Each line is
+now driven by a thick-oxide source follower from its reference (div_start).
+
+12 First stage toggled into an unbiased second stage
+====================================================
+
+The first stage's clock runs during the reset. With all stages released
+together, its first toggles could reach a second stage whose tail current had
+not yet settled, and the first divided edge would then not fall 128 cycles
+after the release. The first stage is now released about 0.3 ns after the
+others (div_start).

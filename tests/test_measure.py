@@ -60,6 +60,12 @@ def test_amplitude_after_window():
     assert measure.amplitude(t, v, t_to=t[-1] * 0.4) == pytest.approx(0.1, rel=2e-3)
 
 
+def test_half_span_of_a_still_and_a_running_signal():
+    t = np.linspace(0, 1e-9, 1000)
+    assert measure.half_span(t, np.full_like(t, 1.2) + 1e-3 * np.sin(2e10 * t)) < 2e-3
+    t, v = sine(18.5e9, amplitude=0.3)
+    assert measure.half_span(t, v) == pytest.approx(0.3, rel=1e-3)
+
 # worst value
 @pytest.mark.parametrize("values", [[1.41, 1.52, 1.38], [1.38, 1.52, 1.41]])
 def test_worst_maximum_in_both_orders(values):

@@ -80,6 +80,15 @@ def test_known_run(tmp_path):
     assert figures["vtest_ma"] == pytest.approx(20, rel=1e-6)
 
 
+def test_run_with_no_divided_edge_reads_zero(tmp_path):
+    write_raw(tmp_path / "system.raw", *run_waves(div_edges=(), count_edges=()))
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert "first_edge_ns" not in figures
+    assert figures["edges_registered"] == 0
+    assert figures["vtest_ma"] == pytest.approx(20, rel=1e-6)
+
+
 def test_mid_band_tank_fails_in_low_band(tmp_path):
     write_raw(tmp_path / "system.raw", *run_waves(freq=23.9e9))
     code, figures = post(tmp_path)

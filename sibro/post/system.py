@@ -69,28 +69,30 @@ def main(argv):
     emit("amp_mv", amp)
     in_window(band, freq)
 
-    # first divided edge
-    div_clk = raw["v(div_clk)"]
-    if np.interp(release, t, div_clk) > level:
-        raise MeasureError("div_clk is high at reset release")
-    first_edge = first_rise(t, div_clk, level, after=release)
-    if first_edge is None:
-        raise MeasureError("div_clk has no rising edge after reset release")
-    after_release = (t >= release) & (t <= run_end)
-    tank_edges = crossings(t, tank, float(np.mean(tank[after_release])), rising=True)
-    cycles = int(np.sum((tank_edges > release) & (tank_edges <= first_edge)))
-    emit("first_edge_ns", first_edge * 1e9)
-    emit("first_edge_cycles", cycles)
-
-    # counter
-    edges = registered_edges(t, raw["v(edge0)"], raw["v(edge1)"], release, level)
-    emit("edges_registered", edges)
-
     # test-supply current of buffer, divider and converter bias, settled;
     # a source delivering current reads negative
     last = (t >= run_end - SETTLED) & (t <= run_end)
     current = -np.trapezoid(raw["i(vsup_vtest)"][last], t[last]) / (t[last][-1] - t[last][0])
     emit("vtest_ma", current * 1e3)
+
+    # first divided edge; with none, the run has no first-edge figures and
+    # the counter's reading below is what the function rows judge
+    div_clk = raw["v(div_clk)"]
+    if np.interp(release, t, div_clk) > level:
+        raise MeasureError("div_clk is high at reset release")
+    first_edge = first_rise(t, div_clk, level, after=release)
+    if first_edge is None:
+        print("system: div_clk has no rising edge after reset release", file=sys.stderr)
+    else:
+        after_release = (t >= release) & (t <= run_end)
+        tank_edges = crossings(t, tank, float(np.mean(tank[after_release])), rising=True)
+        cycles = int(np.sum((tank_edges > release) & (tank_edges <= first_edge)))
+        emit("first_edge_ns", first_edge * 1e9)
+        emit("first_edge_cycles", cycles)
+
+    # counter
+    edges = registered_edges(t, raw["v(edge0)"], raw["v(edge1)"], release, level)
+    emit("edges_registered", edges)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sibro.bands import BANDS, check_end, group_difference, in_window
-from sibro.measure import MeasureError, amplitude, emit, frequency, peak, worst
+from sibro.measure import MeasureError, amplitude, emit, frequency, half_span, peak, worst
 from sibro.rawfile import RawFileError, read_raw
 
 PORTS = ("p1", "p2", "p3", "p4")
@@ -62,7 +62,11 @@ def osc(band):
     raw = load(f"osc_{band}.raw")
     t = check_end(raw, OSC_END)
     tank = group_difference(raw, band, MACRO)
-    swing = amplitude(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END)
+    # a tank that has not started has no whole cycles: its half span bounds
+    # whatever it swings, and stands as its amplitude
+    running = half_span(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) >= LEAST_SWING
+    gauge = amplitude if running else half_span
+    swing = gauge(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END)
 
     # every core collector sits on a port and every emitter on a tail
     vce = [peak(t, raw[f"v({MACRO}{port})"] - raw[f"v({MACRO}{CORES}{tail})"],
@@ -71,12 +75,11 @@ def osc(band):
     divider_in = raw[f"v({MACRO}bufp)"] - raw[f"v({MACRO}bufn)"]
     emit("amp_mv", swing * 1e3)
     emit("vce_peak_v", worst(vce, "max"))
-    emit("div_in_mv", amplitude(t, divider_in, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e3)
+    emit("div_in_mv", gauge(t, divider_in, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e3)
 
-    # A tank that has not started has no frequency: its amplitude stands
-    # as printed, so the start-up row fails on it, and freq_ghz is left out,
-    # so every frequency row of the band fails for want of a figure.
-    if swing < LEAST_SWING:
+    # A tank that has not started has no frequency: freq_ghz is left out,
+    # and the start-up and divider-input rows fail on the figures above.
+    if not running:
         print(f"tank: {band} band tank swings {swing * 1e3:.1f} mV, it is not oscillating; "
               "no frequency printed", file=sys.stderr)
         return

@@ -1,0 +1,137 @@
+# ---------------------------------------------------------------------------
+# results.py  results tables of the README and the datasheet from a run
+# ---------------------------------------------------------------------------
+#
+# python3 -m sibro.results SPEC_FOLDER "RUN LABEL"
+#
+# reads the table.md and values.csv that a sign-off run leaves in its spec
+# folder, and writes the tables between the results markers of README.md and
+# doc/datasheet.rst. Both tables are generated: edit this file, not them.
+
+import csv
+import os
+import sys
+import tomllib
+
+LIMITS = ("signoff/sibro.limits.toml", "signoff/sibro.toml")
+README = "README.md"
+DATASHEET = "doc/datasheet.rst"
+MARKS = {README: ("<!-- results-begin -->", "<!-- results-end -->"),
+         DATASHEET: (".. results-begin", ".. results-end")}
+
+# rows of the short README table, in the order printed
+README_ROWS = ("low_band_bottom", "low_band_top", "mid_band_bottom", "mid_band_top",
+               "high_band_bottom", "high_band_top", "startup_low", "startup_mid",
+               "startup_high", "core_current", "divider_ratio", "function_typ", "function",
+               "test_current")
+
+
+def spec_rows():
+    rows = {}
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def run_table(folder):
+    """Rows of the run's table.md, keyed by their 'about' text."""
+    table = {}
+    with open(os.path.join(folder, "table.md")) as handle:
+        lines = [line.strip() for line in handle if line.startswith("|")]
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        # a pipe inside a cell is written as \|
+        cells = [cell.strip().replace("\0", "|")
+                 for cell in line.replace("\\|", "\0").strip("|").split("|")]
+        entry = dict(zip(header, cells))
+        table[entry["Row"]] = entry
+    return table
+
+
+def typ_values(folder):
+    values = {}
+    with open(os.path.join(folder, "values.csv")) as handle:
+        for entry in csv.DictReader(handle):
+            if entry["where"] == "typ":
+                values[entry["row"]] = float(entry["value"])
+    return values
+
+
+def printed_typ(folder, figure):
+    """A figure as the typ run of its bench printed it, where values.csv has none."""
+    bench, name = figure.split(".", 1)
+    for log in ("post.log", "run.log"):
+        path = os.path.join(folder, bench, "typ", log)
+        if not os.path.exists(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                key, sep, value = line.partition(" = ")
+                if sep and key.strip() == name:
+                    return float(value.split()[0])
+    return None
+
+
+def lines_for(rows, table, typ, names, folder):
+    """Name, limit, typical, worst with its corner, status, for each row."""
+    out = []
+    for name in names:
+        row = rows[name]
+        entry = table.get(row.get("about", name))
+        if entry is None:
+            raise SystemExit(f"results: row {name} is not in the run's table")
+        unit = row.get("unit", "")
+        value = typ.get(name)
+        if value is None and "." in row["figure"]:
+            value = printed_typ(folder, row["figure"])
+        out.append((name, entry["Limit"] + (f" {unit}" if unit else ""),
+                    "-" if value is None else f"{value:.4g}",
+                    f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "-",
+                    entry["Status"]))
+    return out
+
+
+def markdown(label, lines):
+    text = [f"From {label}. Worst is over every corner and sample that the row is judged at.", "",
+            "| Row | Limit | typ | Worst (where) | Status |", "|---|---|---|---|---|"]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def restructured(label, lines):
+    text = [f"From {label}. Worst is over every corner and sample that the row is judged at.", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 18 22 10 22 28", "",
+            "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Status"]
+    for line in lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(text)
+
+
+def replace(path, body):
+    begin, end = MARKS[path]
+    with open(path) as handle:
+        text = handle.read()
+    if begin not in text or end not in text:
+        raise SystemExit(f"results: {path} has no {begin} ... {end} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    with open(path, "w") as handle:
+        handle.write(f"{head}{begin}\n\n{body}\n\n{end}{tail}")
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m sibro.results SPEC_FOLDER 'RUN LABEL'")
+    folder, label = argv[1], argv[2]
+    rows = spec_rows()
+    table = run_table(folder)
+    typ = typ_values(folder)
+    replace(README, markdown(label, lines_for(rows, table, typ, README_ROWS, folder)))
+    replace(DATASHEET, restructured(label, lines_for(rows, table, typ, list(rows), folder)))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

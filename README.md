@@ -37,10 +37,34 @@ which a production tester reads against a 100 MHz reference.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results-begin -->
 
-The datasheet (doc/datasheet.rst) gives the pins, the band table and every
-figure with the run that made it. Rows that are not met yet, and parts that are
+From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+
+| Row | Limit | typ | Worst (where) | Status |
+|---|---|---|---|---|
+| low_band_bottom | at most 18.2 GHz | 17.83 | 17.862 (fast) | met on the schematic |
+| low_band_top | at least 18.8 GHz | 19.34 | 19.055 (slow) | met on the schematic |
+| mid_band_bottom | at most 23.5 GHz | 23.07 | 23.169 (fast) | met on the schematic |
+| mid_band_top | at least 24.3 GHz | 25.02 | 24.591 (slow) | met on the schematic |
+| high_band_bottom | at most 34.3 GHz | 33.25 | 33.487 (fast) | met on the schematic |
+| high_band_top | at least 35.2 GHz | 36.07 | 35.397 (slow) | met on the schematic |
+| startup_low | at least 300 mV | 601.9 | 473 (slow_cold) | met on the schematic |
+| startup_mid | at least 300 mV | 604.6 | 476.74 (slow_cold) | met on the schematic |
+| startup_high | at least 300 mV | 532.1 | 411.5 (slow_cold) | met on the schematic |
+| core_current | at most 10 mA | 6.733 | 6.7334 (typ) | met on the schematic |
+| divider_ratio | at least 256, at most 256 cycles | 256 | - | not measured |
+| function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
+| function | at least 1, at most 1 edges | 1 | - | not measured |
+| test_current | at most 30 mA | 22.18 | - | not measured |
+
+<!-- results-end -->
+
+A row that reads "not measured" has a corner at which its bench gave no
+figure; signoff/pending says which corner and why. The tables are written by
+`python3 -m sibro.results SPEC_FOLDER LABEL` from the run's spec folder. The
+datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
+the run that made it. Rows that are not met yet, and parts that are
 not built yet, are listed in signoff/pending.
 
 ## Use
