@@ -186,7 +186,7 @@ counter's benches and its flow are not built yet.
 
 .. results-begin
 
-From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2c, 2026-12-23, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
 
 .. list-table::
    :header-rows: 1
@@ -310,8 +310,8 @@ From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the sche
    * - function
      - at least 1, at most 1 edges
      - 1
-     - -
-     - not measured
+     - 0 (slow)
+     - missed on the schematic
    * - counter_low
      - at most 1 counts
      - -
@@ -465,8 +465,8 @@ From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the sche
    * - test_current
      - at most 30 mA
      - 22.18
-     - -
-     - not measured
+     - 27.674 (fast)
+     - met on the schematic
 
 .. results-end
 

@@ -39,7 +39,7 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2c, 2026-12-23, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
 
 | Row | Limit | typ | Worst (where) | Status |
 |---|---|---|---|---|
@@ -55,8 +55,8 @@ From signoff run signoff/sibro.toml of 2026-12-23 at commit c27b76e, on the sche
 | core_current | at most 10 mA | 6.733 | 6.7334 (typ) | met on the schematic |
 | divider_ratio | at least 256, at most 256 cycles | 256 | - | not measured |
 | function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
-| function | at least 1, at most 1 edges | 1 | - | not measured |
-| test_current | at most 30 mA | 22.18 | - | not measured |
+| function | at least 1, at most 1 edges | 1 | 0 (slow) | missed on the schematic |
+| test_current | at most 30 mA | 22.18 | 27.674 (fast) | met on the schematic |
 
 <!-- results-end -->
 
