@@ -74,12 +74,6 @@ def amplitude(t, v, t_from=None, t_to=None, least=3):
     return float(np.median(cycle_amplitudes(t, v, t_from, t_to, least)))
 
 
-def mean(t, v, t_from=None, t_to=None):
-    """Time-weighted mean over a window, for supply currents of a transient."""
-    t, v = window(t, v, t_from, t_to)
-    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
-
-
 def half_span(t, v, t_from=None, t_to=None):
     """Half the peak-to-peak range: the amplitude bound of a signal that may not cycle."""
     _, v = window(t, v, t_from, t_to)

@@ -66,13 +66,6 @@ def test_half_span_of_a_still_and_a_running_signal():
     t, v = sine(18.5e9, amplitude=0.3)
     assert measure.half_span(t, v) == pytest.approx(0.3, rel=1e-3)
 
-
-def test_mean_weights_by_time():
-    t = np.array([0.0, 1e-9, 3e-9])
-    assert measure.mean(t, np.array([2.0, 2.0, 5.0])) == pytest.approx((2 + 7) / 3)
-    assert measure.mean(t, np.array([2.0, 2.0, 5.0]), t_to=1e-9) == pytest.approx(2.0)
-
-
 # worst value
 @pytest.mark.parametrize("values", [[1.41, 1.52, 1.38], [1.38, 1.52, 1.41]])
 def test_worst_maximum_in_both_orders(values):

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from sibro.measure import MeasureError, amplitude, crossings, emit, mean, window, worst
+from sibro.measure import MeasureError, amplitude, crossings, emit, window, worst
 from sibro.rawfile import RawFileError, read_raw
 
 RATIO = 256
@@ -157,7 +157,8 @@ def idle_edges(raw, level):
 
 
 def mean_ma(raw, vector, t_from):
-    return mean(raw.scale, raw[vector], t_from) * 1e3
+    t, current = window(raw.scale, raw[vector], t_from, None)
+    return float(np.trapezoid(current, t) / (t[-1] - t[0])) * 1e3
 
 
 def output_mv(raw, t_from):

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sibro.bands import BANDS, check_end, group_difference, in_window
-from sibro.measure import MeasureError, amplitude, emit, frequency, half_span, mean, peak, worst
+from sibro.measure import MeasureError, amplitude, emit, frequency, half_span, peak, worst
 from sibro.rawfile import RawFileError, read_raw
 
 PORTS = ("p1", "p2", "p3", "p4")
@@ -108,8 +108,9 @@ def tune(band):
 def idd():
     raw = load("idd.raw")
     steady_tone(raw, "high", IDD_END, TUNE_STEADY)
-    # a source delivering current reads negative
-    current = -mean(raw.scale, raw["i(vsup_vdd)"], t_from=IDD_END - 1e-9, t_to=IDD_END)
+    t = raw.scale
+    last = (t >= IDD_END - 1e-9) & (t <= IDD_END)
+    current = -np.trapezoid(raw["i(vsup_vdd)"][last], t[last]) / (t[last][-1] - t[last][0])
     emit("idd_core_ma", current * 1e3)
 
 
