@@ -14,12 +14,16 @@ all: netlists
 # Whole-circuit run and CI test
 # ---------------------------------------------------------------------------
 
-run: all
+run: all extract
 	signoff sim signoff/sibro.toml system --corner typ
 
-test: all
+# both configurations run, and either one's failure fails the target
+test: all extract
 	python3 -m pytest -q
-	signoff run signoff/sibro.toml
+	status=0; \
+	signoff run signoff/sibro_cores.toml || status=1; \
+	signoff run signoff/sibro.toml || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -52,5 +56,105 @@ $(COSIM_VVP): $(COSIM_RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -o $@ $(COSIM_RTL)
 
+# ---------------------------------------------------------------------------
+# Divider sensitivity sweep, one worker, about 30 minutes
+# ---------------------------------------------------------------------------
+
+.PHONY: div_sensitivity
+
+div_sensitivity: all
+	@mkdir -p runs
+	python3 -m sibro.sensitivity > runs/div_sensitivity.txt
+
+# ---------------------------------------------------------------------------
+# Drawn core: kit PCells, Magic layout, extraction and RF netlist
+# ---------------------------------------------------------------------------
+
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz
+LAYOUT     = build/layout/sibro_cores.gds
+PCELLS     = build/layout/sibro_npn.gds build/layout/sibro_rppd.gds
+EXTRACTED  = build/extracted/sibro_cores.spice
+RF_NETLIST = build/extracted/sibro_cores_rf.spice
+
+.PHONY: layout extract picture
+
+layout: $(LAYOUT)
+
+extract: $(RF_NETLIST)
+
+build/layout/sibro_npn.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -rd device=npn13G2 -rd name=sibro_npn -rd params=Nx=2 -rd out=$@ -r layout/pcells.py
+
+build/layout/sibro_rppd.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -rd device=rppd -rd name=sibro_rppd -rd params=w=0.5u,l=3.6u,b=0 -rd out=$@ -r layout/pcells.py
+
+# Magic goes on after a Tcl error, so a stale GDS is removed first.
+$(LAYOUT): layout/sibro_cores.tcl $(PCELLS)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sibro_cores.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+$(RF_NETLIST): $(LAYOUT) layout/rfmode.py spice/sibro_cores.spice $(NETLISTS)
+	signoff extract signoff/sibro_cores.toml sibro_cores -D rf_netlist=
+	python3 layout/rfmode.py $(EXTRACTED) spice/sibro_cores.spice build/xschem/sibro_varactor.spice $@
+
+# datasheet picture of the drawn core
+picture: doc/layout_cores.png
+
+doc/layout_cores.png: $(LAYOUT) layout/picture.py
+	$(KLAYOUT) -rd gds=$(LAYOUT) -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	  -rd out=$@ -r layout/picture.py
+
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Recorded runs outside CI
+# ---------------------------------------------------------------------------
+
+# Each target calls signoff sim once a corner and writes runs/TARGET.txt
+# from what the calls left in build/runs/TARGET.
+RUNS             = runs/sibro_runs.toml
+CROSSINGS        = crossings/sibro_crossings.toml
+JOBS            ?= 1
+CORNERS          = typ slow slow_cold fast
+BAND_CORNERS    ?= typ slow_cold
+CROSSING_CORNERS = fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES ?= coil_ac varactor_ac bias_dc osc_mid buffer_tran div div_start
+PROBES           = build/runs/supply_order_probes.spice
+
+.PHONY: div_range chain supply_order band_change crossings
+
+# record TARGET CONFIG BENCHES CORNERS
+define record
+	@rm -rf build/runs/$(1) && mkdir -p build/runs/$(1)
+	@for corner in $(4); do \
+	  echo "$(1) at $$corner"; \
+	  /usr/bin/time -f "%e %U %S %x" -o build/runs/$(1)/$$corner.time \
+	    signoff sim $(2) $(3) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/runs/$(1)/$$corner > build/runs/$(1)/$$corner.log 2>&1; \
+	  grep -v "^Not a sign-off" build/runs/$(1)/$$corner.log || true; \
+	done
+	python3 -m sibro.record $(1) "signoff sim $(2) $(3) --corner CORNER --samples 0 -j $(JOBS)" \
+	  build/runs/$(1) $(4)
+endef
+
+div_range: all
+	$(call record,div_range,$(RUNS),div_range,$(CORNERS))
+
+chain: all
+	$(call record,chain,$(RUNS),chain,$(CORNERS))
+
+band_change: all
+	$(call record,band_change,$(RUNS),band_change,$(BAND_CORNERS))
+
+# the probe list follows the netlists, so it is written before every run
+supply_order: all
+	python3 -m sibro.post.stress probes benches/supply_vdd_first.sp $(PROBES)
+	$(call record,supply_order,$(RUNS),supply_vdd_first supply_vtest_first,$(CORNERS))
+
+crossings: all
+	$(call record,crossings,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS))

@@ -56,19 +56,19 @@ xrdamp4  vdd  p4  0 rppd w=10e-6 l=0.5e-6
 .control
 set num_threads=1
 option method=gear
-tran 1p 4n 0 1p
+tran 5p 4n 0 5p
 write bias_low.raw v(vdd) v(xvco.line) v(xvco.xcores.tail0) v(xvco.xcores.tail1) v(xvco.xcores.tail2) v(p1) v(p2) v(p3) v(p4)
 
 alterparam band0=0
 alterparam band1=1
 reset
-tran 1p 4n 0 1p
+tran 5p 4n 0 5p
 write bias_mid.raw v(vdd) v(xvco.line) v(xvco.xcores.tail0) v(xvco.xcores.tail1) v(xvco.xcores.tail2) v(p1) v(p2) v(p3) v(p4)
 
 alterparam band1=0
 alterparam band2=1
 reset
-tran 1p 4n 0 1p
+tran 5p 4n 0 5p
 write bias_high.raw v(vdd) v(xvco.line) v(xvco.xcores.tail0) v(xvco.xcores.tail1) v(xvco.xcores.tail2) v(p1) v(p2) v(p3) v(p4)
 .endc
 

@@ -1,11 +1,11 @@
-div_start: first divided edge after the reset, and rest with no input
+div_start: first divided edge after the reset, release delay, and rest with no input
 * ----------------------------------------------------------------------------
-* div_start.sp  first edge at 18.2 and 36 GHz, no edge at rest
+* div_start.sp  first edge, stage 1 release and rest with a static offset
 * ----------------------------------------------------------------------------
 
 .include spice/sibro_divider.spice
 
-.param fin=18.2g amp=0.15 t0=4.8n trel={t0+5/fin}
+.param fin=18.2g amp=0.15 off=0 t0=4.8n trel={t0+5/fin}
 
 * ----------------------------------------------------------------------------
 * Supplies and control
@@ -35,9 +35,10 @@ xmcnv  iconv nref 0 0 sg13_hv_nmos w=10u l=1u ng=1
 * ----------------------------------------------------------------------------
 
 * 150 mV peak between outp and outn, the buffer's budget for a 300 mV tank,
-* on a common mode 0.18 V below vtest through 160 ohm
-vsp    sp vtest dc -0.18 sin(-0.18 {amp/2} {fin} {t0})
-vsn    sn vtest dc -0.18 sin(-0.18 {-amp/2} {fin} {t0})
+* on a common mode 0.18 V below vtest through 160 ohm, with a static
+* differential offset off
+vsp    sp vtest dc {-0.18+off/2} sin({-0.18+off/2} {amp/2} {fin} {t0})
+vsn    sn vtest dc {-0.18-off/2} sin({-0.18-off/2} {-amp/2} {fin} {t0})
 xrsp   sp inp 0 rppd w=1e-6 l=0.35e-6 m=1 b=0
 xrsn   sn inn 0 rppd w=1e-6 l=0.35e-6 m=1 b=0
 
@@ -58,20 +59,45 @@ save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
 + v(xdiv.s7p) v(xdiv.s7n)
 
-* 128 cycles of 18.2 GHz end 7 ns after the release
-tran 1p 14.5n 0 1p uic
+* 128 cycles of 18.2 GHz end 7 ns after the release, and 3 ns more cover
+* the input detector at 125 C
+tran 1p 17.5n 0 1p uic
 write start_18g2.raw
 
 alterparam fin=36g
 reset
-tran 1p 10.5n 0 1p uic
+tran 1p 13n 0 1p uic
 write start_36g.raw
 
-* no input, 10 ns after the release
+* input starting 1 ns after the release, for the detector's own delay
+alterparam trel=4n
+alterparam t0=5n
+alterparam fin=16g
+reset
+tran 1p 9n 0 1p uic
+write release_16g.raw
+
+alterparam fin=41g
+reset
+tran 1p 9n 0 1p uic
+write release_41g.raw
+
+* no input, 10 ns after the release, at three static offsets
 alterparam amp=0
+alterparam trel=5.075n
 reset
 tran 1p 15.5n 0 5p uic
-write start_idle.raw
+write start_idle_0mv.raw
+
+alterparam off=0.05
+reset
+tran 1p 15.5n 0 5p uic
+write start_idle_50mv.raw
+
+alterparam off=0.1
+reset
+tran 1p 15.5n 0 5p uic
+write start_idle_100mv.raw
 .endc
 
 .end

@@ -3,16 +3,28 @@ osc_mid: power-up start-up of the mid band (core_exp, expansion mode)
 * osc_mid.sp  power-up start-up in test mode, mid band
 * ---------------------------------------------------------------------------
 
-.include spice/sibro.spice
+.include spice/sibro_vco.spice
+.include spice/sibro_divider.spice
+.include spice/sibro_logic.spice
 
-.param band0=1 band1=0 test_en=1 vtune_step=1 retune_step=1 retune_at=1
-+ rst_at=4n
-.include benches/sibro_fixture.spice
+.param band0=1 band1=0 test_en=1 vtune_step=1 retune_step=1
++ retune_at=1 rst_at=4n kick=10u kick_at=3n
+.include benches/tank_fixture.spice
 
 .control
 set num_threads=1
-option method=gear
-tran 1p 10n 0 1p
+
+* ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit
+* that holds an XSPICE device, which here only selects the band. xtrtol
+* keeps the default, which halves the run. Gear integration, because the
+* trapezoidal rule stopped on a timestep too small in the buffer as the
+* divider's input stage was released. A reltol of 1e-3 halves the run
+* again and reads the steady swing about 1% low (osc_mid, typ). At fast the
+* tank is already running when the kick comes, and 1.5 ps steps stopped on
+* a timestep too small at its edge, so the step is held to 1 ps.
+set xtrtol=7
+option method=gear reltol=1e-3
+tran 1p 7n 0 1p
 write osc_mid.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 + v(xdut.xvco.xcores.tail0) v(xdut.xvco.xcores.tail1) v(xdut.xvco.xcores.tail2)
 + v(xdut.bufp) v(xdut.bufn)

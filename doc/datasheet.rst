@@ -141,9 +141,15 @@ every bench follow it.
      -
      - divider held in reset
 
+Each mode inductance is set by the tank capacitance that a port carries when
+its band sits at its centre, so that the band is centred on the extracted core.
+The budget is stated for each band, because the modes load the drawn core
+differently. The odd mode, in which neighbouring ports swing in antiphase,
+needs 7.0 fF more than the even mode.
 The coil model gives the mode inductances below between the joined groups, each
-with a Q of 12 at its band centre. The outer and inner windings are 380 pH each
-with a coupling of 0.558, above the 0.51 of the coils of the tri-band reference
+with a Q of 12 at its band centre, and python3 -m sibro.coil solves the model's
+elements from the table. The outer and inner windings are 400 pH each with a
+coupling of 0.569, above the 0.51 of the coils of the tri-band reference
 (S. Oh and J. Oh, "Miniaturized mmWave Tri-Band VCO Using Self- and
 Mutual-Mode-Controlled Inductor", section II), and this coupling is a property
 of the model. The expansion-mode value comes from the model's inductance matrix.
@@ -152,21 +158,25 @@ of the model. The expansion-mode value comes from the model's inductance matrix.
    :header-rows: 1
 
    * - Mode
+     - Centre
+     - Tank capacitance per port
      - Inductance
      - Q
-     - Centre
    * - even
-     - 296 pH
-     - 12
      - 18.50 GHz
+     - 235.9 fF
+     - 313.7 pH
+     - 12
    * - expansion
-     - 177 pH
-     - 12
      - 23.90 GHz
-   * - odd
-     - 84 pH
+     - 237.5 fF
+     - 186.7 pH
      - 12
+   * - odd
      - 34.75 GHz
+     - 242.9 fF
+     - 86.4 pH
+     - 12
 
 4 Electrical characteristics
 ============================
@@ -485,13 +495,238 @@ gate at 41 GHz. div_clk may run with a period down to 6.2 ns.
 
 With test_en high and a valid band, tst biases the buffer, the divider and the
 converter. While rst_n is low, band is 11 or tst is low, the divider is held in
-reset and div_clk stays low. After the divider's reset is released its first
-stage starts on the next input cycle, and div_clk rises 128 input cycles later
-(div_start, at 18.2 and 36 GHz). Seen from rst_n, the reset path and the
-converter add about 1.6 ns: the whole-circuit run at typ shows the first
-divided edge 157 tank cycles after rst_n rises (system bench, typ, the run named
-in section 4). The first stage is held in reset while the divider's input is
-still, so the chain gives no edge with no input and a dead tank reads zero.
+reset and div_clk stays low. The first stage is also held in reset until the
+input detector sees the divider input running. The detector compares the
+collector currents of two npn on the input with those of a matched pair on the
+input's mean, so a static differential offset never releases the stage, and it
+turns over near 1.35 VT of single-ended amplitude (about 70 mV between inp and
+inn at 27 C). Once released, the first stage toggles on the next input cycle and
+div_clk rises 128 input cycles later (div_start, at 18.2 and 36 GHz). At typ the
+first stage toggles 15 input cycles after reset release at 18.2 GHz and 34 at
+36 GHz, and 18 and 49 cycles after a late input starts at 16 and 41 GHz
+(div_start, typ, 2026-12-23). The chain gives no edge with no input at a
+static offset of 0, 50 or 100 mV.
+
+The converter's coupled inputs are clamped to vss while tst is low, and the
+clamps and a hold switch on the comparator output engage within 0.5 ns of tst
+falling, before the divider's outputs rise towards vtest. When tst rises, a
+copy of the converter's own tail bias charges a 31 fF capacitor, and the clamps
+and the output gate are released when it passes the inverter threshold. The
+delay therefore counts from the bias and holds when tst comes up together with
+vdd. It is 2.5 ns from tst at fast, 3.2 ns at typ and 5.0 ns at slow_cold
+(supply_order, commit fc6e07f). The input pair's well is held at vss by
+195 kohm while vdd is absent. div_clk has a duty of 47% at typ (div, commit
+fc6e07f).
+
+Each cascode emitter of the buffer's gain stage has a Vbe-multiplier clamp to
+the pair's tail, set near 1.5 Vbe. It is off at the standing point and takes
+the bleed current while its side of the pair is switched off, or while the
+tail has no headroom during a vtest ramp, so that the pair's Vce stays below
+1.6 V. In a transient of the buffer alone at 18.5 GHz it lowered the
+differential swing behind a 0.6 V tank by about 10% and left the swing behind
+a 0.3 V tank unchanged.
 
 The benches start the oscillator with a stated 10 uA, 10 ps current pulse into
 p1 at 3 ns, because ngspice devices make no noise in a transient.
+
+7 Drawn core
+============
+
+7.1 Floorplan
+-------------
+
+The three cores, their varactor networks and their fourteen tail units are
+drawn as one cell, sibro_cores, by layout/sibro_cores.tcl in Magic. The
+npn13G2 (Nx = 2) and the rppd bias feeds are the kit's PCells, kept exactly as
+drawn, and the MOS devices and MIM capacitors come from Magic's generators for
+the kit. The cell is 76.9 um wide and 136.0 um tall (10,454 um2 of bounding
+box). Its ports are labelled on metal in the top cell. The tank ports p1 to p4
+are TopMetal1 stripes, 1.8 um wide at a 9.5 um pitch, which end at the top edge
+that faces the coil. Every other port ends at the bottom edge.
+
+Each stripe runs down one column, and the column holds everything of the
+design that sits on its port. From the top edge down, the column carries nine
+varactor rows (one finger of each fine section, then two rows of 12 fingers
+for each coarse section), one npn13G2 of each core with its collector
+stacked straight up to the stripe, and below each npn13G2 the coupling
+capacitor whose top plate is the stripe. The control bars of the varactor rows
+run across all four columns to the control lines on the right, where the six
+decoupling capacitors stand. The core rows (even, expansion, odd from the top)
+each carry two base lines and one emitter line across the columns. The tail
+units fill seven rows below the cores, two units to a row, and feed the
+emitter lines through risers on both sides.
+
+.. figure:: layout_cores.png
+
+   The drawn core (make picture, from the layout of commit 6cede77).
+   Varactor rows at the top edge, core rows, tail units at the bottom,
+   decoupling capacitors and control lines on the right.
+
+7.2 Matching
+------------
+
+Every port sees the same column, so each core reaches p1 to p4 with equal
+wiring and the base drive of the cores that are off still cancels. The four
+transistors of a core lie in one row and differ only in which base line their
+base and capacitor take. The expansion core's groups (p1, p4 and p2, p3) sit
+in common centroid. The port order fixes the rest, so the odd core's groups
+alternate and the even core's groups lie side by side. The two base lines of a core are antiphase, so they run 1.9 um
+apart, which leaves 9.2 fF of wiring on each base with 1.6 fF between the two.
+The tail units of each core share one row centroid in the tail array, and
+every core has units on both sides of it. The emitter lines are doubled on
+metals 3 and 4 between the stripes and fed from both ends. The outer ports p1 and p4
+couple to one neighbour only, so their capacitance to vss is 1.6 fF higher
+than that of p2 and p3, while every port's total is within 0.2 fF of the
+others.
+
+7.3 Extraction
+--------------
+
+`make extract` runs `signoff extract` and then layout/rfmode.py, which puts
+rfmode=1 on every varactor finger, checks the 300 fingers against the
+schematic port by port and section by section, and merges parallel fingers of
+equal nets and geometry into one card with m. The kit's post-layout MOS model
+leaves the gate fringe and part of the overlap to the extractor, and Magic
+extracts neither, so the RF netlist keeps the kit's pre-layout estimate of
+them (design failures, entry 20).
+
+The extracted wiring on each tank port is given below, from the signoff run of
+signoff/sibro_cores.toml at commit 6cede77. The 28-finger coarse sections of
+commit a0aa96c gave 31.7 to 32.0 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring of each port to
+     - p1 and p4
+     - p2 and p3
+   * - vss
+     - 11.8 fF
+     - 10.1 fF
+   * - the coarse control lines
+     - 8.8 fF
+     - 8.8 fF
+   * - the fine control lines
+     - 1.7 fF
+     - 1.7 fF
+   * - the tails
+     - 2.9 fF
+     - 2.9 fF
+   * - the neighbouring ports
+     - 1.6 fF
+     - 3.2 fF
+   * - the base lines and others
+     - 2.5 to 2.6 fF
+     - 2.7 fF
+   * - total
+     - 29.2 to 29.4 fF
+     - 29.4 fF
+
+The varactor_layout bench drives the extracted core and its schematic side by
+side in the even mode, with every core off and the coarse sections at 0.1 V.
+At typ and 34.75 GHz the extracted port reads 315.2 fF with a Q of 13.9, and
+the schematic port reads 286.5 fF with a Q of 12.6, a Q ratio of 1.11
+(signoff sim of varactor_layout at typ, commit 6cede77). A netlist without
+rfmode reads 2.6. The own row varactor_layout_q holds the ratio between 0.9
+and 1.2.
+
+7.4 Extracted core against the schematic
+----------------------------------------
+
+The extracted core starts in the mid band at every corner with the coil model,
+the bias block and sel1 driven through a kit buffer cell. The figures below
+come from cores_mid (vtune at vdd/2) in the signoff run of
+signoff/sibro_cores.toml at commit 6cede77, which passes DRC, LVS, the row and
+both faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amp_mv
+     - freq_ghz
+   * - typ
+     - 687.6
+     - 24.21
+   * - slow
+     - 585.1
+     - 23.98
+   * - slow_cold
+     - 545.3
+     - 24.22
+   * - fast
+     - 819.5
+     - 24.25
+
+The whole-macro benches of signoff/sibro.toml simulate the extracted core. The
+tables below give their figures at every corner (signoff sim of each bench at
+each corner, commit 6cede77). The tuning ends are given first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low band
+     - Mid band
+     - High band
+   * - typ
+     - 17.91 to 19.30 GHz
+     - 23.17 to 24.91 GHz
+     - 33.70 to 36.15 GHz
+   * - slow
+     - 17.76 to 18.99 GHz
+     - 22.91 to 24.46 GHz
+     - 33.25 to 35.51 GHz
+   * - slow_cold
+     - 17.79 to 19.09 GHz
+     - 22.99 to 24.63 GHz
+     - 33.41 to 35.78 GHz
+   * - fast
+     - 17.99 to 19.53 GHz
+     - 23.36 to 25.24 GHz
+     - 34.00 to 36.52 GHz
+
+Every band covers its window at every corner. The closest ends are the mid
+band's bottom at fast and top at slow, 0.6% inside the window, and the high
+band's ends at fast and slow, 0.9% inside.
+
+The steady amplitude after power-up and the peak Vce of the oscillator benches
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - osc_low amp_mv
+     - osc_mid amp_mv
+     - osc_high amp_mv
+     - Highest vce_peak_v
+   * - typ
+     - 664.4
+     - 685.3
+     - 703.5
+     - 1.17
+   * - slow
+     - 589.2
+     - 580.2
+     - 528.6
+     - 1.06
+   * - slow_cold
+     - 516.5
+     - 535.6
+     - 528.6
+     - 1.14
+   * - fast
+     - 787.4
+     - 815.2
+     - 866.2
+     - 1.25
+
+With 10 mismatch samples at typ, nine osc_mid runs give 657.5 to 699.0 mV. The
+tenth stops at the divider's reset release on a timestep too small in the
+buffer's cascode, which saturates on every cycle, so startup_mid_mismatch is
+open (design failures, entry 33).
+
+The core draws 8.06 mA in the high band at typ (idd, commit 6cede77). The tail
+Vds is least at slow_cold, 0.217 V in the high band (bias_dc). The varactor
+gate sees at most 1.62 V, at the high band's top end at fast (tune_high).

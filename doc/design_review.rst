@@ -10,7 +10,7 @@ and the plan, each looking for one kind of failure (ordinary operation, limits
 with errors and mode changes, and budgets), with cases worked by hand at the
 four corners; the SIBRO design review records the eight faults that they found.
 A second reading of the plan, in which nothing was simulated, added the three
-cases of findings 9 to 11. Each finding is kept below with its failing case,
+cases of findings 9 to 11. Sections 3 and 4 keep the later reviews. Each finding is kept below with its failing case,
 severity, fix and the test or run that covers it. No limit of the specification
 was eased.
 
@@ -18,7 +18,8 @@ was eased.
 ==========
 
 The table lists every finding. A test named as pending is not built yet and
-stands in the sign-off pending list.
+stands in the sign-off pending list. The make targets are recorded runs outside
+CI, described in the SIBRO recorded verification.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,8 @@ stands in the sign-off pending list.
      - Resistively loaded gain stage of at least 2.5 up to 41 GHz after the
        followers.
      - osc_low, osc_mid and osc_high print the divider-input amplitude
-       (div_in_mv). The chain bench, with iref lowered until the tank reads
-       300 mV, is pending.
+       (div_in_mv). make chain lowers iref until the high-band tank reads
+       300 mV and checks the ratio behind it.
    * - 2
      - Divider with no start state
      - With no reset the first divided edge falls 1 to 256 cycles after start,
@@ -58,7 +59,8 @@ stands in the sign-off pending list.
      - serious
      - AC coupling into a converter biased from vdd with an offset that rests
        div_clk low.
-     - supply_order make target, pending.
+     - make supply_order: each supply first by 1 us and tst toggled, with
+       gate and Vce stress and div_clk while idle.
    * - 4
      - High band tunes past the tested range
      - The high band reaches 37 to 39 GHz, past the 36 GHz divider run, and a
@@ -66,8 +68,8 @@ stands in the sign-off pending list.
      - serious
      - div_clk timed at 6.2 ns, buffer and divider budgeted for 16 to 41 GHz,
        17-bit count.
-     - flow at 6.2 ns, div_range and the counter's 65,535-cycle cases, all
-       pending.
+     - make div_range (16 and 41 GHz). The flow at 6.2 ns and the counter's
+       65,535-cycle cases are pending.
    * - 5
      - Base line and tail do not fit under vdd at slow_cold
      - Vbe of 0.98 V plus 0.15 V of tail leaves 10 mV at 1.14 V, so the tail
@@ -125,7 +127,129 @@ stands in the sign-off pending list.
        it and compares extracted and schematic Q is part of the drawn core.
      - pending with the drawn core.
 
-3 Found sound
+3 Review of the first cut
+=========================
+
+The landed first cut was read from a clean-clone CI run, with one whole-circuit
+rerun at slow_cold in which the divider's inner nodes were saved. Its findings
+are listed below, numbered on from section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Divider input detector never fires at slow
+     - div at slow with 150 mV of 36 GHz: s1p-s1n sits at its reset level for
+       the whole run, and at typ stage 1 is released about 27 input cycles
+       late (first edge 157 cycles after reset release in system).
+     - serious
+     - A detector that answers to the input's AC amplitude, with a threshold
+       that holds over temperature.
+     - div, div_start and system at every corner.
+   * - 13
+     - Detector half releases stage 1 at slow_cold
+     - system at slow_cold: the detector's switch gate reaches 0.9 V, hold1
+       stays near 0.8 V, and stage 1 passes the input through instead of
+       dividing, so no edge is registered.
+     - serious
+     - The detector drives its switch rail to rail.
+     - system at slow_cold.
+   * - 14
+     - Detector fired by a static offset
+     - system at slow_cold before the tank starts: a 0.17 V settling offset of
+       the buffer lifts pk 70 mV above ref, so a dead tank with a mismatch
+       offset would release stage 1 and count its free-running frequency.
+     - serious
+     - Detect AC amplitude only.
+     - div_start with static offsets of 0, 50 and 100 mV and no input, and the
+       ratio's mismatch samples.
+   * - 15
+     - Buffer gain at 41 GHz short at slow
+     - buffer_tran reads 1.58 at slow and 2.22 at slow_cold against 2.5.
+     - serious
+     - The gain stage's bandwidth at wcs and 125 C.
+     - buffer_tran at every corner (buffer_gain_41g).
+   * - 16
+     - CI over its CPU time
+     - The whole run took 304 CPU minutes, past the 120-minute CI limit on a
+       2-core machine, because every tank bench simulated the whole macro.
+     - serious
+     - Tank benches carry the oscillator, the buffer, the divider's input
+       stage with one stage behind it, and the control logic that selects the
+       band. The whole macro runs in system alone.
+     - The user time of .ci/run, recorded in the README.
+
+4 Review of the next work
+=========================
+
+One reading of the specification, the plan, the locked limits and the work
+planned after the first cut looked for what that work would leave broken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A model row cannot catch a circuit slip
+     - A coarse section drawn at half size raises the model's mid-band
+       frequency by 8.5% in the model and in the extracted run alike, so the
+       agreement row stays under 2%.
+     - serious
+     - Own rows on the model's tuning-end frequencies against the band
+       windows at every corner, and the model-moving fault named on one of
+       them.
+     - The model bench and its fault, pending.
+   * - 18
+     - Trimmed tank benches would lose the band decoder
+     - With sel driven directly, a decoder that swaps codes 01 and 10 passes
+       every tank bench, the low-band system run, the counts and the reset
+       test.
+     - serious
+     - The tank benches keep selecting the band through sibro_ctrl in
+       d_cosim, and the counter's bench checks sel, tst and div_rst for every
+       band code.
+     - osc_*, tune_* and idd select through sibro_ctrl. The counter's bench is
+       pending.
+   * - 19
+     - CI budget leaves no room for the model and flow
+     - The corners at 150 CPU minutes leave nothing for the model bench at
+       four corners, its fault, the counter's benches and the flow.
+     - moderate
+     - 110 CPU minutes after the corners and the drawn core, and a model
+       bench of at most 2 CPU minutes a corner.
+     - The user time of .ci/run, recorded in the README.
+   * - 20
+     - An own row out of reach blocks the release
+     - varactor_q_high reads 10.1 against 25 at the kit's best rfmode=1
+       geometry, with one attempt recorded.
+     - moderate
+     - Three recorded attempts and the row's out_of_reach records, and the
+       high band's tank Q of about 6.5 stated in the datasheet.
+     - varactor_q (every geometry and connection tried) and varactor_ac.
+   * - 21
+     - A dying ring reads as coverage
+     - A tuning run started from an initial condition at a loop gain of 0.9
+       decays with a 1.1 ns time constant and still reads about 150 mV in a
+       1 ns window.
+     - serious
+     - At each tuning end the tank must hold at least 300 mV in two
+       successive windows, the second no more than 2% below the first.
+     - tune_low, tune_mid and tune_high.
+
+5 Found sound
 =============
 
 The reviewers found sound the port groups, the cancellation of the base drive

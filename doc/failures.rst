@@ -115,3 +115,317 @@ together, its first toggles could reach a second stage whose tail current had
 not yet settled, and the first divided edge would then not fall 128 cycles
 after the release. The first stage is now released about 0.3 ns after the
 others (div_start).
+
+13 Peak detector too weak at 125 C
+==================================
+
+An AC-coupled full-wave peak detector compared with a replica at rest rose only
+21 mV for 150 mV of 36 GHz at slow, against a threshold of VT ln(1.67), 17 mV.
+The coupling capacitors lost 16% of the input, and the npn13G2 area mismatch
+of 10% a device gave 3.7 mV of spread. The detector now puts two npn on the
+input itself and two on the input's mean, sharing one emitter node, and
+compares their collector currents through loads in the ratio 1.5. A static
+offset scales both currents alike, and the coupling loss is gone.
+
+14 Detector preamplifier loaded the buffer
+==========================================
+
+A 0.6 mA differential preamplifier ahead of the detector tripled its signal,
+but its coupled input added about 9 fF to each divider input and cut the
+buffer's gain at 41 GHz by about 0.5 (slow). It was removed in favour of the
+current-mode rectifier of entry 13, which adds about 3.5 fF.
+
+15 Supply ramp stalled the detector
+===================================
+
+With the rectifier's emitter capacitor returned to vss, the 1 ns vtest ramp
+charged it with about 0.55 mA through the four npn and drove them into
+saturation, and ngspice stopped at the end of the ramp with a time step too
+small (buffer_tran, fast). The capacitor now returns to vtest and is 54 fF, so
+it settles within 1 ns of power-up.
+
+16 Buffer gain stage in quasi-saturation
+========================================
+
+The first buffer's quad ran Nx=1 devices at 1 mA, near high injection with
+about 100 ohm of collector resistance, under cascodes whose bases sit at
+vtest, so the quad's collector-base voltage was close to zero. The 220 um
+bleed pMOS also put a pole near 20 GHz on one cascode emitter. The gain stage
+is now a balanced Nx=4 pair, p1 against a capacitor-held mean of the four taps,
+with equal resistive bleeds on both cascode emitters, Nx=1 cascodes and
+0.29 kohm loads. The tap followers drive 1.6 kohm loads switched off by tst,
+because a MOS sink added about 20 fF to each follower output.
+
+17 First stage does not divide at 125 C
+=======================================
+
+With the detector releasing stage 1 at slow, its output follows the 36 GHz
+input instead of toggling at half of it (543 rising crossings of s1p - s1n in
+15 ns), and div_clk never rises (div, slow). The chain's latches are not
+changed in this cut, so divider_ratio and the start rows stay open at slow.
+
+18 Slow release edge lost two input cycles
+==========================================
+
+At slow_cold the detector's output left the vdd domain through one thick-oxide
+inverter driven by a slowly rising comparator output, so stage 1 left its reset
+gradually and its first toggle was not counted by stage 2 (first edge at 126
+cycles, div_start, slow_cold, 36 GHz). Two thin-oxide inverters now square the
+edge before the release gate.
+
+19 Port wiring above its estimate
+=================================
+
+The drawn core loads each tank port with 31.7 to 32.0 fF of extracted wiring,
+against the 13 fF that the schematic carried until then (signoff run of
+signoff/sibro_cores.toml at commit a0aa96c). About 15 fF of it lies in the
+varactor fingers themselves, at 0.17 fF a finger, in the poly heads and the
+metal 1 gate bar that the kit's model does not hold. The rest is the port
+stripes, the collector stacks and the coupling to the emitter lines. Moving
+the emitter line's metals 3 and 4 out from under the stripes, narrowing the
+stripes to 1.8 um and stacking each collector straight up to its stripe took
+it down from 37 fF. Every band now sits 4 to 5% lower, and the mid band reaches
+23.93 GHz against 24.3 GHz at typ (tune_mid, extracted core, typ, commit
+a0aa96c). The tank
+budget must be set again for the drawn load, so the band-top rows stay open.
+
+20 Extracted varactors lost a third of their capacitance
+========================================================
+
+The first extracted core ran the mid band 4% above the schematic (cores_mid,
+typ, 25.90 GHz against 24.80 GHz). signoff writes every extracted MOS with
+pre_layout=0, and the kit's post-layout model then drops the gate fringe and
+part of the overlap, which its own extraction would add back. Magic adds
+neither, so one finger at vtune 0.1 V fell from 2.88 fF to 2.02 fF and its Q
+rose from 9.9 to 13.9 at 34.75 GHz. The RF netlist that layout/rfmode.py
+writes keeps the kit's pre-layout estimate on every MOS, and varactor_layout
+now reads the extracted port Q within 10% of the schematic's, with the
+difference due to the added wiring capacitance.
+
+21 Contact arrays of two cells merged into bars
+===============================================
+
+Substrate and well ties painted across a tail row overlapped the ties inside
+the tail units. Magic cut each cell's contacts on its own grid, and the
+overlapping cuts merged into bars that broke CntB.a1 and CntB.b at 1,729
+places. The row now fills only the gaps between units with ties.
+
+22 Tail unit rule errors
+========================
+
+The first tail unit placed its substrate ties 0.13 um from the nMOS gates
+(pSD.j, 0.3 um), its n-well tie 0.2 um from the pMOS gate ends (Gat.d) and the
+gate contacts of its two facing halves 0.16 um apart (Cnt.b, Gat.b). The ties
+were moved out and the halves spread to 2.73 um, which leaves the poly heads
+0.18 um apart.
+
+23 Decoupling capacitors too close
+==================================
+
+The six 10 x 10 um decoupling capacitors were stacked at 11.2 um, which left
+their TopMetal1 plates 1.6 um apart against 1.64 um (TM1.b). They now sit at
+11.45 um, and their bottom plates are joined by a metal 5 strip on their left
+edges.
+
+24 High band started late on the extracted core
+===============================================
+
+The two base lines of each core first ran 0.6 um apart across the whole row,
+which put 11.5 fF of wiring and 3.8 fF of antiphase coupling on every base.
+The base drive fell, and the high band had only started to grow at the end of
+osc_high at slow_cold (15.4 mV against 300 mV). The lines were narrowed to
+0.5 um and set 1.9 um apart, which leaves 9.2 fF on a base with 1.6 fF between
+the two, and osc_high reads 339 mV there. The kick at 3 ns still decays at that
+corner, and the tank only grows from about 7 ns on, so this row has little
+margin on the extracted core.
+
+25 Hold-line followers stand across vtest
+=========================================
+
+While the chain runs, xmpl and xmpl1 pull the hold lines to ground and the
+followers xqy and xqy1 (npn13G2, Nx = 10) keep their collectors on vtest, so
+each sees nearly the whole test supply. Their peak Vce is 2.55 to 2.58 V at
+typ, 2.28 to 2.29 V at slow and slow_cold and 2.82 to 2.87 V at fast, against
+1.6 V (supply_order, both orders). Even npn13G2v
+(2.2 V) would not hold at fast. Not fixed yet. The hold line must stop within
+1.6 V of vtest, or the follower's collector must sit on a lower rail.
+
+26 Converter nodes driven below ground
+======================================
+
+When tst falls, sibro_cml2cmos loses its bias and the steps of the divider
+outputs reach its mirror through the AC-coupled input pair. z falls to
+about -0.45 V 4 ns after tst falls at typ, which puts 1.64 V across the gate
+of the zn inverter (xm13, xm14), and 1.78 V at fast (supply_vdd_first).
+When vdd comes up under a present vtest, e falls to -1.1 V, and xm2 sees
+1.83 V gate to drain at slow_cold and 1.79 V at fast (supply_vtest_first).
+The limit is 1.65 V. Fixed as described in entries 37 and 38.
+
+27 Buffer gain stage past 1.6 V while vtest ramps
+=================================================
+
+With vdd up and tst high, the buffer's bias is already on when vtest ramps.
+About 7 ns into the 10 ns ramp the gain-stage transistors xq6, xq7 and xq8
+reach a Vce of 1.66 V at typ, 1.80 V at slow_cold and 1.77 V at fast
+(supply_vdd_first). Fixed as described in entry 34.
+
+28 Runt pulse on div_clk at power-up
+====================================
+
+With vtest present and vdd coming up with tst high and the divider in reset,
+div_clk rose past vdd/2 for 30 ps at 1010.05 ns at slow (supply_vtest_first),
+while div_clk must stay low. The other corners gave no such edge. Fixed as
+described in entry 37.
+
+29 Divider stops at 125 C at every process corner
+=================================================
+
+At 125 C the divider gives no ratio at 16 and 41 GHz (div_range, slow). At
+slow the detector never releases stage 1, whose output stays between -175 and
+-103 mV. Behind a 300 mV high-band tank (chain, slow) the larger input of
+223 mV releases stage 1, but its output swings only from -177 to +62 mV and
+stage 2 onwards toggle out of turn, so div_clk never rises. The crossing
+corners fast_hot_low (ff, 125 C) and slow_bcs (ss, 125 C, bcs) fail div and
+div_start in the same way, while fast_wcs (ff, -40 C) passes, so the failure
+follows temperature, not process. This is the divider_ratio case at slow in the
+pending list. Not fixed yet. It waits for the detector and latch rework.
+
+30 Buffer gain at 41 GHz lower with bcs passives
+================================================
+
+The buffer's gain at 41 GHz is 1.42 at slow_bcs (ss, 125 C, bcs resistors
+and capacitors) against 2.5, below the 1.58 of the slow corner, and its gain
+at 16 GHz is 2.50 there (crossings). Not fixed yet. It waits for the buffer
+rework of the gain stage's bandwidth.
+
+31 Tail gates settled after the kick
+====================================
+
+On the extracted core the high band had not started by the end of osc_high at
+slow_cold (0.14 mV against 300 mV), because tgate still rose from 0.51 V at
+3 ns to 0.56 V at 5 ns. A transient of the extracted core with the coil and
+the bias block alone showed three slow paths at 1.14 V and -40 C. The
+reference line ref_p slewed for about 3 ns, because 100 uA charged the
+L = 0.5 um gates of the pMOS mirror, and 400 uA charged about 2 pF of tail
+gates. With both fixed, the core still drew only 1.4 mA at 3 ns and 3.8 mA at
+7 ns against about 4.2 mA once settled. Each unit's transmission gate passes
+tgate near 0.55 V from a 1.14 V supply, so both of its halves sat near
+threshold, and the tail gates behind them charged for several ns. The
+reference branch now carries 200 uA into L = 0.25 um pMOS, the tail gate
+diode carries 800 uA in 30 fingers at the tail units' density, and each half
+of the switch is 8 um in four fingers. The high band also has a seventh tail
+unit, in the slot of the tail array that was free. osc_high now reads 528.6 mV
+at slow_cold (commit 6cede77).
+
+32 Tank budget restated for the drawn core
+==========================================
+
+Entry 19 left every band 4 to 6% low on the extracted core. Each coarse
+section now has 24 fingers a port instead of 28 and each fine section one instead of
+three, which takes about 31 fF off a port at the top of the low band. The
+fixed capacitance fell with the swing, so the tuning ratio stays near 1.075.
+The mode inductances were then set from a tank-capacitance budget for each
+band (datasheet section 3), and the odd mode needs 7 fF more than the even
+mode. A higher inductance at the same centre raises the coil's parallel
+resistance, and fewer fingers lose less, so the tank swings further (osc_mid
+at typ 685.3 mV against 616.0 mV at commit a0aa96c). Through vfine the two off
+networks now hold two fingers against the 24 of the coarse section, about a
+twelfth of vtune's range. Every
+band covers its window at every corner, with 0.6% to spare at the mid band's
+ends (tune_mid, fast and slow, commit 6cede77).
+
+33 Mid-band oscillator bench stopped at the kick
+================================================
+
+With the tank above, the mid band runs at fast before the 3 ns kick arrives,
+and osc_mid stopped at the kick's edge on a timestep too small in an
+npn13G2 of the expansion core, with steps of up to 1.5 ps. The bench now holds
+the step to 1 ps, as osc_low and osc_high do, and passes the kick at every
+corner. One of ten mismatch samples at typ still stops, at the divider's reset
+release, in the buffer's cascode npn13G2, which saturates on every cycle of
+the larger tank (Vce down to 0.04 V at fast). Other steps and tolerances that
+pass that sample stop the fast run instead, so the sample stays open until the
+buffer keeps its cascodes out of saturation.
+
+34 Buffer pair past 1.6 V whenever one side is off
+==================================================
+
+A rerun on the redesigned buffer showed the pair's Vce past 1.6 V in normal
+running as well as on the vtest ramp. When one side of the pair is switched
+off, nothing sinks the bleed into its cascode emitter, so ca (or cb) rises
+towards vtest while the tail stays two Vbe below vtest. A 0.6 V tank at
+18.5 GHz gave 1.68 V at typ, 1.77 V at slow_cold and 1.82 V at fast in a
+buffer-only transient, and the vtest ramp under a biased buffer gave 1.90 V at
+fast (supply_vdd_first), where the pair has no headroom until vtest passes
+about 2.1 V. Each cascode emitter now has a Vbe-multiplier clamp to the tail
+(an npn13G2 with 26 and 52 kohm, about 1.5 Vbe), which is off at the
+standing point and takes the bleed while its side is off. Its 8 fF speed-up
+capacitor lets it act within a half cycle. The peak is 1.41 V at fast
+(supply_vdd_first) and the differential swing at a 0.6 V tank falls by about
+10%.
+
+35 pMOS clamp from the mean was too weak at slow_cold
+=====================================================
+
+The first clamp was a thin-oxide pMOS from each cascode emitter to the tail,
+gated by the mean node m. It turns on near Vbe plus its threshold above the
+tail, which at slow_cold is about 1.65 V (1.646 V on xq5, supply_vtest_first).
+With tst low it also pulled the tail up, because the 1% keep-alive sink cannot
+take the bleed, and xm5 saw 1.35 V gate to drain at slow_cold with more to
+come at fast. It was replaced by the Vbe multiplier of entry 34, which tracks
+the pair's own Vbe over temperature.
+
+36 Clamp load cut the buffer's gain at 41 GHz
+=============================================
+
+The first Vbe-multiplier clamp, with 15 kohm of divider and no speed-up
+capacitor, took 70 uA from each cascode and conducted 10 uA at 125 C, and
+the buffer's gain at 41 GHz fell from 2.58 to 2.45 at slow (buffer_tran). A
+series resistor in the clamp's collector did not help. The divider was raised
+to 78 kohm with the clamp at 1.5 Vbe, and the bleed resistors were raised from
+0.51 to 0.55 kohm, which leaves more current in the cascodes and lowers the
+output common mode by about 35 mV. The gain at 41 GHz is 2.57 at slow.
+
+37 Converter enable tracked vdd at power-up
+===========================================
+
+The converter's clamps and output gate were released by an RC copy of tst
+through one inverter. When tst came up with vdd the RC node followed vdd/2
+closely enough that the inverter never saw it low, so both were released as
+vdd rose, before the divider's outputs had settled (the runt of entry 28).
+When tst fell the clamps waited for the same 2 ns delay while the divider's
+outputs rose towards vtest, and then pulled the coupled inputs down from about
++1 V, which pushed e, z1 and z below ground (entry 26). The delay capacitor is
+now charged by a copy of the converter's own tail bias and emptied while tst
+is low, so it counts from the bias and not from vdd. The enable is tst and the
+delay together, so the clamps and a new hold switch on z engage within 0.5 ns
+of tst falling.
+
+38 Converter well floated below ground without vdd
+==================================================
+
+With vtest up and vdd absent the source and well node e of the thick-oxide
+input pair had no DC path. The vtest ramp coupled the divider's outputs into
+it through the input pair, and e sat between -0.42 and -0.88 V for the whole
+microsecond before vdd came up (supply_vtest_first, slow), which left xm2 near
+its gate limit when vdd arrived. A 195 kohm resistor now holds e at vss. It
+takes about 5 uA of the 100 uA tail.
+
+39 Supply-order runs stopped with a time step too small
+=======================================================
+
+With the new buffer, supply_vtest_first stopped at slow at 1011.4 ns in a tap
+follower, and a later cut stopped supply_vdd_first at fast at 1043.0 ns in the
+npn13G2v reset device of the last latch as it left reset at -40 C. Raising
+itl4 to 100 did not help. Both decks now set rshunt=1e12, which puts 1 Tohm
+from every node to ground and let the fast run through.
+
+40 Stage-1 clock follower past 1.6 V at fast
+============================================
+
+With vtest first at fast, the stage-1 clock follower xdiv.xin.xs1.xq2 reached
+a Vce of 1.641 V as the tank started at 1011 ns, and 1.591 V with vdd first
+(supply_order, commit fc6e07f). Its collector is on vtest and the buffer's full
+swing pulls its base about 0.8 V below vtest, so it carries that swing plus a
+Vbe. The pre-redesign record gave 1.589 V with vdd first, so the buffer's clamp
+does not cause it. Not fixed yet. It waits for the divider's input rework.

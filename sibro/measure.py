@@ -69,9 +69,29 @@ def cycle_amplitudes(t, v, t_from=None, t_to=None, least=3):
     return np.array(amplitudes)
 
 
+def reach_time(t, v, level, t_from=None, t_to=None):
+    """End of the first whole cycle whose amplitude reaches level."""
+    t, v = window(t, v, t_from, t_to)
+    edges = crossings(t, v, float(np.mean(v)), rising=True)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= stop)
+        if inside.sum() < 2:
+            raise MeasureError("a cycle holds fewer than two points")
+        segment = v[inside]
+        if 0.5 * (segment.max() - segment.min()) >= level:
+            return float(stop)
+    raise MeasureError(f"no whole cycle reaches {level:.4g} in {max(edges.size - 1, 0)} cycles")
+
+
 def amplitude(t, v, t_from=None, t_to=None, least=3):
     """Steady amplitude, the median of the cycle amplitudes."""
     return float(np.median(cycle_amplitudes(t, v, t_from, t_to, least)))
+
+
+def mean(t, v, t_from=None, t_to=None):
+    """Time-weighted mean over a window, for supply currents of a transient."""
+    t, v = window(t, v, t_from, t_to)
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
 def half_span(t, v, t_from=None, t_to=None):

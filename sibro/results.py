@@ -2,10 +2,10 @@
 # results.py  results tables of the README and the datasheet from a run
 # ---------------------------------------------------------------------------
 #
-# python3 -m sibro.results SPEC_FOLDER "RUN LABEL"
+# python3 -m sibro.results "RUN LABEL" SPEC_FOLDER [SPEC_FOLDER ...]
 #
-# reads the table.md and values.csv that a sign-off run leaves in its spec
-# folder, and writes the tables between the results markers of README.md and
+# reads the table.md and values.csv that sign-off runs leave in their spec
+# folders, and writes the tables between the results markers of README.md and
 # doc/datasheet.rst. Both tables are generated: edit this file, not them.
 
 import csv
@@ -13,49 +13,45 @@ import os
 import sys
 import tomllib
 
-LIMITS = ("signoff/sibro.limits.toml", "signoff/sibro.toml")
+LOCKED = ("signoff/sibro.limits.toml", "signoff/sibro_cores.limits.toml")
+OWN = ("signoff/sibro.toml", "signoff/sibro_cores.toml")
 README = "README.md"
 DATASHEET = "doc/datasheet.rst"
 MARKS = {README: ("<!-- results-begin -->", "<!-- results-end -->"),
          DATASHEET: (".. results-begin", ".. results-end")}
 
-# rows of the short README table, in the order printed
-README_ROWS = ("low_band_bottom", "low_band_top", "mid_band_bottom", "mid_band_top",
-               "high_band_bottom", "high_band_top", "startup_low", "startup_mid",
-               "startup_high", "core_current", "divider_ratio", "function_typ", "function",
-               "test_current")
-
-
-def spec_rows():
+def spec_rows(paths):
     rows = {}
-    for path in LIMITS:
+    for path in paths:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 rows[row["name"]] = row
     return rows
 
 
-def run_table(folder):
-    """Rows of the run's table.md, keyed by their 'about' text."""
+def run_table(folders):
+    """Rows of the runs' table.md files, keyed by their 'about' text."""
     table = {}
-    with open(os.path.join(folder, "table.md")) as handle:
-        lines = [line.strip() for line in handle if line.startswith("|")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    for line in lines[2:]:
-        # a pipe inside a cell is written as \|
-        cells = [cell.strip().replace("\0", "|")
-                 for cell in line.replace("\\|", "\0").strip("|").split("|")]
-        entry = dict(zip(header, cells))
-        table[entry["Row"]] = entry
+    for folder in folders:
+        with open(os.path.join(folder, "table.md")) as handle:
+            lines = [line.strip() for line in handle if line.startswith("|")]
+        header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+        for line in lines[2:]:
+            # a pipe inside a cell is written as \|
+            cells = [cell.strip().replace("\0", "|")
+                     for cell in line.replace("\\|", "\0").strip("|").split("|")]
+            entry = dict(zip(header, cells))
+            table[entry["Row"]] = dict(entry, folder=folder)
     return table
 
 
-def typ_values(folder):
+def typ_values(folders):
     values = {}
-    with open(os.path.join(folder, "values.csv")) as handle:
-        for entry in csv.DictReader(handle):
-            if entry["where"] == "typ":
-                values[entry["row"]] = float(entry["value"])
+    for folder in folders:
+        with open(os.path.join(folder, "values.csv")) as handle:
+            for entry in csv.DictReader(handle):
+                if entry["where"] == "typ":
+                    values[entry["row"]] = float(entry["value"])
     return values
 
 
@@ -74,7 +70,7 @@ def printed_typ(folder, figure):
     return None
 
 
-def lines_for(rows, table, typ, names, folder):
+def lines_for(rows, table, typ, names):
     """Name, limit, typical, worst with its corner, status, for each row."""
     out = []
     for name in names:
@@ -85,7 +81,7 @@ def lines_for(rows, table, typ, names, folder):
         unit = row.get("unit", "")
         value = typ.get(name)
         if value is None and "." in row["figure"]:
-            value = printed_typ(folder, row["figure"])
+            value = printed_typ(entry["folder"], row["figure"])
         out.append((name, entry["Limit"] + (f" {unit}" if unit else ""),
                     "-" if value is None else f"{value:.4g}",
                     f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "-",
@@ -123,14 +119,15 @@ def replace(path, body):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m sibro.results SPEC_FOLDER 'RUN LABEL'")
-    folder, label = argv[1], argv[2]
-    rows = spec_rows()
-    table = run_table(folder)
-    typ = typ_values(folder)
-    replace(README, markdown(label, lines_for(rows, table, typ, README_ROWS, folder)))
-    replace(DATASHEET, restructured(label, lines_for(rows, table, typ, list(rows), folder)))
+    if len(argv) < 3:
+        raise SystemExit("usage: python3 -m sibro.results 'RUN LABEL' SPEC_FOLDER [SPEC_FOLDER ...]")
+    label, folders = argv[1], argv[2:]
+    locked = spec_rows(LOCKED)
+    rows = spec_rows(LOCKED + OWN)
+    table = run_table(folders)
+    typ = typ_values(folders)
+    replace(README, markdown(label, lines_for(rows, table, typ, list(locked))))
+    replace(DATASHEET, restructured(label, lines_for(rows, table, typ, list(rows))))
 
 
 if __name__ == "__main__":

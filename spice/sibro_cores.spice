@@ -15,7 +15,7 @@ xvar_even   p1 p2 p3 p4  coarse0 fine0 vss  sibro_varactor
 xvar_exp    p1 p2 p3 p4  coarse1 fine1 vss  sibro_varactor
 xvar_odd    p1 p2 p3 p4  coarse2 fine2 vss  sibro_varactor
 
-* tails: 3, 4 and 6 units for 2.85, 3.8 and 5.7 mA
+* tails: 3, 4 and 7 units for 2.85, 3.8 and 6.65 mA
 xtail_even1  tail0 tgate sel0 vdd vss  sibro_tail
 xtail_even2  tail0 tgate sel0 vdd vss  sibro_tail
 xtail_even3  tail0 tgate sel0 vdd vss  sibro_tail
@@ -29,13 +29,6 @@ xtail_odd3   tail2 tgate sel2 vdd vss  sibro_tail
 xtail_odd4   tail2 tgate sel2 vdd vss  sibro_tail
 xtail_odd5   tail2 tgate sel2 vdd vss  sibro_tail
 xtail_odd6   tail2 tgate sel2 vdd vss  sibro_tail
-
-* estimated port wiring
-* The schematic carries no routing, so each port gets 13 fF of wire load
-* to vss until the drawn core is extracted.
-xwire1  p1 vss  cparasitic c=13f
-xwire2  p2 vss  cparasitic c=13f
-xwire3  p3 vss  cparasitic c=13f
-xwire4  p4 vss  cparasitic c=13f
+xtail_odd7   tail2 tgate sel2 vdd vss  sibro_tail
 
 .ends sibro_cores

@@ -2,7 +2,12 @@
 * sibro_divider.spice  divide-by-256 CML chain with reset
 * ----------------------------------------------------------------------------
 
-.subckt sibro_divider inp inn rst outp outn ibias tst vtest vdd vss
+* ============================================================================
+* Input section: bias, reset, input detector and stage 1
+* ============================================================================
+
+.subckt sibro_divider_input inp inn rst s1p s1n hold nbias nbiasf ibias tst
++ vtest vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias lines
@@ -48,8 +53,12 @@ xrd    run rund vss rppd w=0.5e-6 l=19e-6 m=1 b=0                     $ 10 kohm
 xcd    rund vss cap_cmim w=4e-6 l=4e-6                                $ 24 fF, 0.25 ns
 xid1   run1b rund vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xid2   run1b rund vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xid3   run1 run1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xid4   run1 run1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* release of stage 1: rel1 = run delayed and input present
+xid3   rel1 run1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xid5   rel1 detn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xid4   nr1 run1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2               $ series pair, twice the inverter's width
+xid6   rel1 detn nr1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * hold lines, one low-density Vbe below vtest and so just above every clock high
 xry    vtest hold0 vss rppd w=0.5e-6 l=38e-6 m=1 b=0                  $ 20 kohm pull-up
@@ -61,50 +70,76 @@ xmpl   hold run vss vss sg13_hv_nmos w=10u l=0.45u ng=2               $ 0.5 mA, 
 xry1   vtest hold01 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 xqy1   vtest hold01 hold1 vss npn13G2 Nx=10
 xmy1   hold1 nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmsw1  hold01 run1 sd vss sg13_hv_nmos w=4u l=0.45u ng=1            $ release switch, over the detector's switch xmdet below
-xmpl1  hold1 run1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xmsw1  hold01 rel1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmpl1  hold1 rel1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * ----------------------------------------------------------------------------
-* Input presence
+* Input detector
 * ----------------------------------------------------------------------------
 
 * With a balanced, still input a static CML stage free-runs near 20 GHz at
-* its output, so a dead tank would read as a frequency. Stage 1 is released
-* only while a peak detector on the divider input stands above a reference
-* taken from the input's mean: the release switch of hold01 has the detector's
-* switch in series. With no input stage 1 stays in reset and the chain is still.
-xqd1   vtest inp pk vss npn13G2 Nx=1                                  $ peak detector: the higher input charges pk
-xqd2   vtest inn pk vss npn13G2 Nx=1
-xcpk   pk vss cap_cmim w=18e-6 l=18e-6                                $ 0.49 pF: 6 mV droop over an 18 GHz cycle
-xmpk   pk nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1               $ 50 uA, 25 uA a side at rest
-xrcp   inp cm vss rppd w=0.5e-6 l=19e-6 m=1 b=0                       $ 10 kohm to the input mean, 20 kohm across the buffer
-xrcn   inn cm vss rppd w=0.5e-6 l=19e-6 m=1 b=0
-xccm   cm vss cap_cmim w=8e-6 l=8e-6                                  $ 0.1 pF, 0.5 ns with 5 kohm
-xqr    vtest cm ref vss npn13G2 Nx=2                                  $ half pk's density: rests 18 mV above pk; 150 mV of input lifts pk about 38 mV
-xmr    ref nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ 25 uA
+* its output, so stage 1 is held in reset until the input runs. Two npn on
+* the input and a matched pair on the input's mean share one emitter node,
+* so a static offset scales both collector currents alike and only the AC
+* amplitude moves their ratio, by I0(A/VT).
 
-* comparator: a gain stage, then a switch pair that steers 100 uA into a
-* pMOS mirror and a resistor to ground, which drives the detector's switch
-xqa1   an pk ae vss npn13G2 Nx=1
-xqa2   ap ref ae vss npn13G2 Nx=1
-xrat   vtest at vss rppd w=0.5e-6 l=19e-6 m=1 b=0                     $ 10 kohm: 0.5 V down, so the switch pair stays out of saturation
-xra1   at an vss rppd w=0.5e-6 l=19e-6 m=1 b=0                        $ 10 kohm: gain 9.6, +-18 mV gives +-170 mV
-xra2   at ap vss rppd w=0.5e-6 l=19e-6 m=1 b=0
-xma    ae nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1               $ 50 uA
-xqb1   vtest an be vss npn13G2 Nx=1
-xqb2   pd ap be vss npn13G2 Nx=1                                      $ on while the input runs
-xmb    be nbiasf vss vss sg13_hv_nmos w=8u l=0.45u ng=2               $ 100 uA
-xmpe   pd pd vtest vtest sg13_hv_pmos w=10u l=0.45u ng=1              $ wide: pd about 0.85 V below vtest
-xmpg   g pd vtest vtest sg13_hv_pmos w=10u l=0.45u ng=1               $ 100 uA copy
-xrg    g vss vss rppd w=0.5e-6 l=28.5e-6 m=1 b=0                      $ 15 kohm: 1.5 V on the switch gate, 0 V at rest
-xmdet  sd g vss vss sg13_hv_nmos w=4u l=0.45u ng=1                    $ detector's switch, under the release switch
+* input mean for the replica pair
+xrmp   inp mp vss rppd w=0.5e-6 l=19e-6 m=1 b=0                       $ 10 kohm
+xrmn   inn mn vss rppd w=0.5e-6 l=19e-6 m=1 b=0
+xcmp   mp vss cap_cmim w=4e-6 l=4e-6                                  $ 24 fF, 0.25 ns: 4 percent of 16 GHz left
+xcmn   mn vss cap_cmim w=4e-6 l=4e-6
+
+* rectifier pair and replica pair
+xqd1   cd inp pk vss npn13G2 Nx=1
+xqd2   cd inn pk vss npn13G2 Nx=1
+xqr1   cr mp pk vss npn13G2 Nx=1
+xqr2   cr mn pk vss npn13G2 Nx=1
+* The emitter cap returns to vtest, so the supply ramp does not charge it
+* through the four npn and drive them into saturation.
+xcpk   vtest pk cap_cmim w=6e-6 l=6e-6                                $ 54 fF, settles in 1 ns from power-up
+xmpk   pk nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1               $ 50 uA
+
+* The replica load is 1.5 times the rectifier load, so the comparator
+* turns over where I0(A/VT) = 1.5, at A = 1.35 VT.
+xrd1   vtest cd vss rppd w=0.5e-6 l=13.3e-6 m=1 b=0                   $ 7 kohm, 0.35 V at full signal
+xrr1   vtest cr vss rppd w=0.5e-6 l=20e-6 m=1 b=0                     $ 10.5 kohm
+
+* comparator: nMOS pair into a pMOS mirror, then a pMOS gain stage
+xmc1   pa cd cs vss sg13_hv_nmos w=5u l=0.45u ng=1
+xmc2   o1 cr cs vss sg13_hv_nmos w=5u l=0.45u ng=1
+xmcs   cs nbiasf vss vss sg13_hv_nmos w=8u l=0.45u ng=2               $ 100 uA
+xmc3   pa pa vtest vtest sg13_hv_pmos w=16u l=0.45u ng=2
+xmc4   o1 pa vtest vtest sg13_hv_pmos w=16u l=0.45u ng=2
+xmc5   g o1 vtest vtest sg13_hv_pmos w=8u l=0.45u ng=1                $ 25 uA at balance
+xmc6   g nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1                $ 50 uA holds g low at balance
+
+* into the vdd domain, thick oxide because g reaches vtest, then two
+* inverters square the edge so that stage 1 leaves its reset at once
+xmdn   detb g vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmdp   detb g vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xis1   det detb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xis2   det detb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xis3   detn det vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xis4   detn det vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* Stages
+* Stage 1
 * ----------------------------------------------------------------------------
+
+xs1    inp inn hold1 s1p s1n nbias nbiasf vtest vss sibro_div2
+
+.ends sibro_divider_input
+
+* ============================================================================
+* Chain
+* ============================================================================
+
+.subckt sibro_divider inp inn rst outp outn ibias tst vtest vdd vss
+
+xin    inp inn rst s1p s1n hold nbias nbiasf ibias tst vtest vdd vss
++      sibro_divider_input
 
 * each stage toggles on the falling edge of the one before, so the chain counts up
-xs1    inp inn hold1 s1p s1n nbias nbiasf vtest vss sibro_div2
 xs2    s1n s1p hold s2p s2n nbias nbiasf vtest vss sibro_div2
 xs3    s2n s2p hold s3p s3n nbias nbiasf vtest vss sibro_div2
 xs4    s3n s3p hold s4p s4n nbias nbiasf vtest vss sibro_div2
@@ -113,4 +148,4 @@ xs6    s5n s5p hold s6p s6n nbias nbiasf vtest vss sibro_div2
 xs7    s6n s6p hold s7p s7n nbias nbiasf vtest vss sibro_div2
 xs8    s7n s7p hold outp outn nbias nbiasf vtest vss sibro_div2
 
-.ends
+.ends sibro_divider

@@ -66,6 +66,32 @@ def test_half_span_of_a_still_and_a_running_signal():
     t, v = sine(18.5e9, amplitude=0.3)
     assert measure.half_span(t, v) == pytest.approx(0.3, rel=1e-3)
 
+
+def test_mean_weights_by_time():
+    t = np.array([0.0, 1e-9, 3e-9])
+    assert measure.mean(t, np.array([2.0, 2.0, 5.0])) == pytest.approx((2 + 7) / 3)
+    assert measure.mean(t, np.array([2.0, 2.0, 5.0]), t_to=1e-9) == pytest.approx(2.0)
+
+
+def test_reach_time_of_a_growing_sine():
+    # the envelope crosses 0.3 V at 1 ns; the cycle that holds it ends within one period
+    frequency = 18.5e9
+    t = np.arange(0, 3e-9, 0.25e-12)
+    envelope = 0.6 * (1 - np.exp(-t / 1.4427e-9))
+    v = envelope * np.sin(2 * np.pi * frequency * t)
+    found = measure.reach_time(t, v, 0.3)
+    assert 1e-9 <= found <= 1e-9 + 2 / frequency
+    assert measure.reach_time(t, v, 0.15) < found
+
+
+def test_reach_time_fails_below_the_level():
+    t, v = sine(18.5e9, amplitude=0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.reach_time(t, v, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.reach_time(t[:3], v[:3], 0.1)
+
+
 # worst value
 @pytest.mark.parametrize("values", [[1.41, 1.52, 1.38], [1.38, 1.52, 1.41]])
 def test_worst_maximum_in_both_orders(values):

@@ -45,8 +45,8 @@ C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode, 100 uA from the bench} 150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2
 l=0.5u
-w=16u
-ng=4
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -58,8 +58,9 @@ N 420 30 420 50 {lab=vss}
 C {lab_pin.sym} 420 50 0 0 {name=l7 sig_type=std_logic lab=vss}
 N 420 0 440 0 {lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {200 uA at L = 0.25 um: ref_p slewed for 3 ns at slow_cold on 100 uA and longer gates} 450 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
-l=0.5u
+l=0.25u
 w=8u
 ng=2
 m=1
@@ -74,7 +75,7 @@ C {lab_pin.sym} 720 -50 0 0 {name=l11 sig_type=std_logic lab=vdd}
 N 720 0 740 0 {lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M4
-l=0.5u
+l=0.25u
 w=32u
 ng=8
 m=1
@@ -88,11 +89,11 @@ N 1020 -30 1020 -50 {lab=vdd}
 C {lab_pin.sym} 1020 -50 0 0 {name=l15 sig_type=std_logic lab=vdd}
 N 1020 0 1040 0 {lab=vdd}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {400 uA into the tail gate diode, so the tail gates settle within 3 ns of power-up} 1050 -20 0 0 0.2 0.2 {}
+T {800 uA into the tail gate diode, which charges about 2 pF of tail gates before the 3 ns kick} 1050 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M5
 l=0.25u
-w=30u
-ng=15
+w=60u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -104,7 +105,7 @@ N 1320 30 1320 50 {lab=vss}
 C {lab_pin.sym} 1320 50 0 0 {name=l19 sig_type=std_logic lab=vss}
 N 1320 0 1340 0 {lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {tail gate diode, 15 fingers of the tail unit} 1350 -20 0 0 0.2 0.2 {}
+T {tail gate diode, 30 fingers at the tail units' current density} 1350 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M6
 l=0.13u
 w=20u

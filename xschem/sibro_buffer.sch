@@ -136,167 +136,256 @@ C {lab_pin.sym} 880 520 0 0 {name=l_Q4_B lab=b4}
 C {lab_pin.sym} 920 550 0 1 {name=l_Q4_E lab=e4}
 C {lab_pin.sym} 920 520 0 1 {name=l_Q4_S lab=vss}
 T {tap follower, same on every port} 860 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 780 0 0 {name=M1
+C {sg13g2_pr/rppd.sym} 120 780 0 0 {name=R8
+w=0.5e-6
+l=3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 120 750 0 0 {name=l_R8_P lab=e1}
+C {lab_pin.sym} 120 810 0 0 {name=l_R8_M lab=f1}
+T {1.6 kohm, 0.8 mA at slow; a sink would add 20 fF} 80 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 780 0 0 {name=R9
+w=0.5e-6
+l=3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 750 0 0 {name=l_R9_P lab=e2}
+C {lab_pin.sym} 380 810 0 0 {name=l_R9_M lab=f2}
+T {1.6 kohm follower load} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R10
+w=0.5e-6
+l=3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 750 0 0 {name=l_R10_P lab=e3}
+C {lab_pin.sym} 640 810 0 0 {name=l_R10_M lab=f3}
+T {1.6 kohm follower load} 600 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 780 0 0 {name=R11
+w=0.5e-6
+l=3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 750 0 0 {name=l_R11_P lab=e4}
+C {lab_pin.sym} 900 810 0 0 {name=l_R11_M lab=f4}
+T {1.6 kohm follower load} 860 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 1040 0 0 {name=M1
 l=0.45u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 140 750 0 1 {name=l_M1_D lab=e1}
-C {lab_pin.sym} 100 780 0 0 {name=l_M1_G lab=nbiasf}
-C {lab_pin.sym} 140 810 0 1 {name=l_M1_S lab=vss}
-C {lab_pin.sym} 140 780 0 1 {name=l_M1_B lab=vss}
-T {follower sink 5x reference, 0.5 mA} 80 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 780 0 0 {name=M2
+C {lab_pin.sym} 140 1010 0 1 {name=l_M1_D lab=f1}
+C {lab_pin.sym} 100 1040 0 0 {name=l_M1_G lab=tst}
+C {lab_pin.sym} 140 1070 0 1 {name=l_M1_S lab=vss}
+C {lab_pin.sym} 140 1040 0 1 {name=l_M1_B lab=vss}
+T {off with tst low, behind the resistor} 80 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 1040 0 0 {name=M2
 l=0.45u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 400 750 0 1 {name=l_M2_D lab=e2}
-C {lab_pin.sym} 360 780 0 0 {name=l_M2_G lab=nbiasf}
-C {lab_pin.sym} 400 810 0 1 {name=l_M2_S lab=vss}
-C {lab_pin.sym} 400 780 0 1 {name=l_M2_B lab=vss}
-T {follower sink 5x reference, 0.5 mA} 340 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 780 0 0 {name=M3
+C {lab_pin.sym} 400 1010 0 1 {name=l_M2_D lab=f2}
+C {lab_pin.sym} 360 1040 0 0 {name=l_M2_G lab=tst}
+C {lab_pin.sym} 400 1070 0 1 {name=l_M2_S lab=vss}
+C {lab_pin.sym} 400 1040 0 1 {name=l_M2_B lab=vss}
+T {follower switch} 340 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1040 0 0 {name=M3
 l=0.45u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l_M3_D lab=e3}
-C {lab_pin.sym} 620 780 0 0 {name=l_M3_G lab=nbiasf}
-C {lab_pin.sym} 660 810 0 1 {name=l_M3_S lab=vss}
-C {lab_pin.sym} 660 780 0 1 {name=l_M3_B lab=vss}
-T {follower sink 5x reference, 0.5 mA} 600 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=M4
+C {lab_pin.sym} 660 1010 0 1 {name=l_M3_D lab=f3}
+C {lab_pin.sym} 620 1040 0 0 {name=l_M3_G lab=tst}
+C {lab_pin.sym} 660 1070 0 1 {name=l_M3_S lab=vss}
+C {lab_pin.sym} 660 1040 0 1 {name=l_M3_B lab=vss}
+T {follower switch} 600 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M4
 l=0.45u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 920 750 0 1 {name=l_M4_D lab=e4}
-C {lab_pin.sym} 880 780 0 0 {name=l_M4_G lab=nbiasf}
-C {lab_pin.sym} 920 810 0 1 {name=l_M4_S lab=vss}
-C {lab_pin.sym} 920 780 0 1 {name=l_M4_B lab=vss}
-T {follower sink 5x reference, 0.5 mA} 860 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 120 1040 0 0 {name=Q5
+C {lab_pin.sym} 920 1010 0 1 {name=l_M4_D lab=f4}
+C {lab_pin.sym} 880 1040 0 0 {name=l_M4_G lab=tst}
+C {lab_pin.sym} 920 1070 0 1 {name=l_M4_S lab=vss}
+C {lab_pin.sym} 920 1040 0 1 {name=l_M4_B lab=vss}
+T {follower switch} 860 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 1300 0 0 {name=R12
+w=0.5e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 120 1270 0 0 {name=l_R12_P lab=e1}
+C {lab_pin.sym} 120 1330 0 0 {name=l_R12_M lab=m}
+T {mean of the four taps, 0.5 kohm each} 80 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 1300 0 0 {name=R13
+w=0.5e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 1270 0 0 {name=l_R13_P lab=e2}
+C {lab_pin.sym} 380 1330 0 0 {name=l_R13_M lab=m}
+T {0.5 kohm} 340 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1300 0 0 {name=R14
+w=0.5e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 1270 0 0 {name=l_R14_P lab=e3}
+C {lab_pin.sym} 640 1330 0 0 {name=l_R14_M lab=m}
+T {0.5 kohm} 600 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1300 0 0 {name=R15
+w=0.5e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 1270 0 0 {name=l_R15_P lab=e4}
+C {lab_pin.sym} 900 1330 0 0 {name=l_R15_M lab=m}
+T {0.5 kohm} 860 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 120 1560 0 0 {name=C5
+model=cap_cmim
+w=12e-6
+l=12e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 120 1530 0 0 {name=l_C5_c0 lab=m}
+C {lab_pin.sym} 120 1590 0 0 {name=l_C5_c1 lab=vss}
+T {0.2 pF holds the mean still at RF} 80 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 380 1560 0 0 {name=Q5
 model=npn13G2
 spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 140 1010 0 1 {name=l_Q5_C lab=ca}
-C {lab_pin.sym} 100 1040 0 0 {name=l_Q5_B lab=e1}
-C {lab_pin.sym} 140 1070 0 1 {name=l_Q5_E lab=tail}
-C {lab_pin.sym} 140 1040 0 1 {name=l_Q5_S lab=vss}
-T {p1 quarter of the sensing quad} 80 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 380 1040 0 0 {name=Q6
+Nx=4}
+C {lab_pin.sym} 400 1530 0 1 {name=l_Q5_C lab=ca}
+C {lab_pin.sym} 360 1560 0 0 {name=l_Q5_B lab=e1}
+C {lab_pin.sym} 400 1590 0 1 {name=l_Q5_E lab=tail}
+C {lab_pin.sym} 400 1560 0 1 {name=l_Q5_S lab=vss}
+T {p1 side, Nx=4 keeps re and rc low at 2 mA} 340 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 1560 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 400 1010 0 1 {name=l_Q6_C lab=cb}
-C {lab_pin.sym} 360 1040 0 0 {name=l_Q6_B lab=e2}
-C {lab_pin.sym} 400 1070 0 1 {name=l_Q6_E lab=tail}
-C {lab_pin.sym} 400 1040 0 1 {name=l_Q6_S lab=vss}
-T {mean side of the quad} 340 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 640 1040 0 0 {name=Q7
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 660 1010 0 1 {name=l_Q7_C lab=cb}
-C {lab_pin.sym} 620 1040 0 0 {name=l_Q7_B lab=e3}
-C {lab_pin.sym} 660 1070 0 1 {name=l_Q7_E lab=tail}
-C {lab_pin.sym} 660 1040 0 1 {name=l_Q7_S lab=vss}
-T {mean side of the quad} 600 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 1040 0 0 {name=Q8
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 920 1010 0 1 {name=l_Q8_C lab=cb}
-C {lab_pin.sym} 880 1040 0 0 {name=l_Q8_B lab=e4}
-C {lab_pin.sym} 920 1070 0 1 {name=l_Q8_E lab=tail}
-C {lab_pin.sym} 920 1040 0 1 {name=l_Q8_S lab=vss}
-T {mean side of the quad} 860 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 1300 0 0 {name=M5
+Nx=4}
+C {lab_pin.sym} 660 1530 0 1 {name=l_Q6_C lab=cb}
+C {lab_pin.sym} 620 1560 0 0 {name=l_Q6_B lab=m}
+C {lab_pin.sym} 660 1590 0 1 {name=l_Q6_E lab=tail}
+C {lab_pin.sym} 660 1560 0 1 {name=l_Q6_S lab=vss}
+T {mean side} 600 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=M5
 l=0.13u
 w=160u
 ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 140 1270 0 1 {name=l_M5_D lab=tail}
-C {lab_pin.sym} 100 1300 0 0 {name=l_M5_G lab=nbias}
-C {lab_pin.sym} 140 1330 0 1 {name=l_M5_S lab=vss}
-C {lab_pin.sym} 140 1300 0 1 {name=l_M5_B lab=vss}
-T {quad tail 40x reference, 4 mA} 80 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 380 1300 0 0 {name=Q9
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 400 1270 0 1 {name=l_Q9_C lab=outn}
-C {lab_pin.sym} 360 1300 0 0 {name=l_Q9_B lab=vtest}
-C {lab_pin.sym} 400 1330 0 1 {name=l_Q9_E lab=ca}
-C {lab_pin.sym} 400 1300 0 1 {name=l_Q9_S lab=vss}
-T {cascode keeps quad Vce near one Vbe} 340 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 640 1300 0 0 {name=Q10
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 660 1270 0 1 {name=l_Q10_C lab=outp}
-C {lab_pin.sym} 620 1300 0 0 {name=l_Q10_B lab=vtest}
-C {lab_pin.sym} 660 1330 0 1 {name=l_Q10_E lab=cb}
-C {lab_pin.sym} 660 1300 0 1 {name=l_Q10_S lab=vss}
-T {cascode} 600 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=M6
-l=0.45u
-w=220u
-ng=22
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 920 1330 0 1 {name=l_M6_D lab=cb}
-C {lab_pin.sym} 880 1300 0 0 {name=l_M6_G lab=pbl}
-C {lab_pin.sym} 920 1270 0 1 {name=l_M6_S lab=vtest}
-C {lab_pin.sym} 920 1300 0 1 {name=l_M6_B lab=vtest}
-T {bleeds half the tail so both loads carry I/4} 860 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 1560 0 0 {name=R5
+C {lab_pin.sym} 920 1530 0 1 {name=l_M5_D lab=tail}
+C {lab_pin.sym} 880 1560 0 0 {name=l_M5_G lab=nbias}
+C {lab_pin.sym} 920 1590 0 1 {name=l_M5_S lab=vss}
+C {lab_pin.sym} 920 1560 0 1 {name=l_M5_B lab=vss}
+T {pair tail 40x reference, 4 mA} 860 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 1820 0 0 {name=R16
 w=1e-6
+l=1.85e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 120 1790 0 0 {name=l_R16_P lab=vtest}
+C {lab_pin.sym} 120 1850 0 0 {name=l_R16_M lab=ca}
+T {0.55 kohm bleeds about 1.5 mA from each side, the cascode current left over pays for the clamp load} 80 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 1820 0 0 {name=R17
+w=1e-6
+l=1.85e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 1790 0 0 {name=l_R17_P lab=vtest}
+C {lab_pin.sym} 380 1850 0 0 {name=l_R17_M lab=cb}
+T {same bleed, so the loads match} 340 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 1820 0 0 {name=Q9
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 660 1790 0 1 {name=l_Q9_C lab=outn}
+C {lab_pin.sym} 620 1820 0 0 {name=l_Q9_B lab=vtest}
+C {lab_pin.sym} 660 1850 0 1 {name=l_Q9_E lab=ca}
+C {lab_pin.sym} 660 1820 0 1 {name=l_Q9_S lab=vss}
+T {cascode holds pair Vce near one Vbe at 2.75 V} 600 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 1820 0 0 {name=Q10
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 920 1790 0 1 {name=l_Q10_C lab=outp}
+C {lab_pin.sym} 880 1820 0 0 {name=l_Q10_B lab=vtest}
+C {lab_pin.sym} 920 1850 0 1 {name=l_Q10_E lab=cb}
+C {lab_pin.sym} 920 1820 0 1 {name=l_Q10_S lab=vss}
+T {cascode, Nx=1 for the least output capacitance} 860 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 2080 0 0 {name=R5
+w=0.45e-6
 l=0.35e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 120 1530 0 0 {name=l_R5_P lab=vtest}
-C {lab_pin.sym} 120 1590 0 0 {name=l_R5_M lab=outn}
-T {load 160 ohm} 80 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 380 1560 0 0 {name=R6
-w=1e-6
+C {lab_pin.sym} 120 2050 0 0 {name=l_R5_P lab=vtest}
+C {lab_pin.sym} 120 2110 0 0 {name=l_R5_M lab=outn}
+T {load 0.29 kohm} 80 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 2080 0 0 {name=R6
+w=0.45e-6
 l=0.35e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 380 1530 0 0 {name=l_R6_P lab=vtest}
-C {lab_pin.sym} 380 1590 0 0 {name=l_R6_M lab=outp}
-T {load 160 ohm} 340 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1560 0 0 {name=M7
+C {lab_pin.sym} 380 2050 0 0 {name=l_R6_P lab=vtest}
+C {lab_pin.sym} 380 2110 0 0 {name=l_R6_M lab=outp}
+T {load 0.29 kohm} 340 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=M7
 l=0.45u
 w=10u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 660 1590 0 1 {name=l_M7_D lab=ibias}
-C {lab_pin.sym} 620 1560 0 0 {name=l_M7_G lab=ibias}
-C {lab_pin.sym} 660 1530 0 1 {name=l_M7_S lab=vtest}
-C {lab_pin.sym} 660 1560 0 1 {name=l_M7_B lab=vtest}
-T {reference diode} 600 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 1560 0 0 {name=R7
+C {lab_pin.sym} 660 2110 0 1 {name=l_M7_D lab=ibias}
+C {lab_pin.sym} 620 2080 0 0 {name=l_M7_G lab=ibias}
+C {lab_pin.sym} 660 2050 0 1 {name=l_M7_S lab=vtest}
+C {lab_pin.sym} 660 2080 0 1 {name=l_M7_B lab=vtest}
+T {reference diode} 600 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 2080 0 0 {name=R7
 w=0.5e-6
 l=500e-6
 model=rhigh
@@ -304,78 +393,107 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 900 1530 0 0 {name=l_R7_P lab=ibias}
-C {lab_pin.sym} 900 1590 0 0 {name=l_R7_M lab=vss}
-T {1.4 Mohm keep-alive, 1 percent} 860 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 1820 0 0 {name=M8
+C {lab_pin.sym} 900 2050 0 0 {name=l_R7_P lab=ibias}
+C {lab_pin.sym} 900 2110 0 0 {name=l_R7_M lab=vss}
+T {1.4 Mohm keep-alive, 1 percent} 860 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 2340 0 0 {name=M8
 l=0.45u
 w=10u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 140 1850 0 1 {name=l_M8_D lab=nbias}
-C {lab_pin.sym} 100 1820 0 0 {name=l_M8_G lab=ibias}
-C {lab_pin.sym} 140 1790 0 1 {name=l_M8_S lab=vtest}
-C {lab_pin.sym} 140 1820 0 1 {name=l_M8_B lab=vtest}
-T {copy for the tail line} 80 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 1820 0 0 {name=M9
-l=0.45u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 400 1850 0 1 {name=l_M9_D lab=nbiasf}
-C {lab_pin.sym} 360 1820 0 0 {name=l_M9_G lab=ibias}
-C {lab_pin.sym} 400 1790 0 1 {name=l_M9_S lab=vtest}
-C {lab_pin.sym} 400 1820 0 1 {name=l_M9_B lab=vtest}
-T {copy for the follower line} 340 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=M10
+C {lab_pin.sym} 140 2370 0 1 {name=l_M8_D lab=nbias}
+C {lab_pin.sym} 100 2340 0 0 {name=l_M8_G lab=ibias}
+C {lab_pin.sym} 140 2310 0 1 {name=l_M8_S lab=vtest}
+C {lab_pin.sym} 140 2340 0 1 {name=l_M8_B lab=vtest}
+T {copy for the tail line} 80 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 2340 0 0 {name=M10
 l=0.13u
 w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 660 1790 0 1 {name=l_M10_D lab=nbias}
-C {lab_pin.sym} 620 1820 0 0 {name=l_M10_G lab=nbias}
-C {lab_pin.sym} 660 1850 0 1 {name=l_M10_S lab=vss}
-C {lab_pin.sym} 660 1820 0 1 {name=l_M10_B lab=vss}
-T {tail reference} 600 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=M11
-l=0.45u
-w=4u
-ng=1
+C {lab_pin.sym} 400 2310 0 1 {name=l_M10_D lab=nbias}
+C {lab_pin.sym} 360 2340 0 0 {name=l_M10_G lab=nbias}
+C {lab_pin.sym} 400 2370 0 1 {name=l_M10_S lab=vss}
+C {lab_pin.sym} 400 2340 0 1 {name=l_M10_B lab=vss}
+T {tail line diode} 340 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 120 2600 0 0 {name=Q7
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 140 2570 0 1 {name=l_Q7_C lab=ca}
+C {lab_pin.sym} 100 2600 0 0 {name=l_Q7_B lab=ka}
+C {lab_pin.sym} 140 2630 0 1 {name=l_Q7_E lab=tail}
+C {lab_pin.sym} 140 2600 0 1 {name=l_Q7_S lab=vss}
+T {Vce clamp at 1.5 Vbe, takes the bleed while its side is off} 80 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 380 2600 0 0 {name=R18
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 2570 0 0 {name=l_R18_P lab=ca}
+C {lab_pin.sym} 380 2630 0 0 {name=l_R18_M lab=ka}
+T {26 kohm} 340 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 640 2600 0 0 {name=R19
+w=0.5e-6
+l=16e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 2570 0 0 {name=l_R19_P lab=ka}
+C {lab_pin.sym} 640 2630 0 0 {name=l_R19_M lab=tail}
+T {52 kohm, 1.5 Vbe with R18} 600 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=C6
+model=cap_cmim
+w=2.2e-6
+l=2.2e-6
 m=1
-model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 920 1790 0 1 {name=l_M11_D lab=nbiasf}
-C {lab_pin.sym} 880 1820 0 0 {name=l_M11_G lab=nbiasf}
-C {lab_pin.sym} 920 1850 0 1 {name=l_M11_S lab=vss}
-C {lab_pin.sym} 920 1820 0 1 {name=l_M11_B lab=vss}
-T {follower reference} 860 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 2080 0 0 {name=M12
-l=0.45u
-w=16u
-ng=4
+C {lab_pin.sym} 900 2570 0 0 {name=l_C6_c0 lab=ca}
+C {lab_pin.sym} 900 2630 0 0 {name=l_C6_c1 lab=ka}
+T {8 fF speed-up, the clamp must act within a half cycle} 860 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 120 2860 0 0 {name=Q8
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 140 2830 0 1 {name=l_Q8_C lab=cb}
+C {lab_pin.sym} 100 2860 0 0 {name=l_Q8_B lab=kb}
+C {lab_pin.sym} 140 2890 0 1 {name=l_Q8_E lab=tail}
+C {lab_pin.sym} 140 2860 0 1 {name=l_Q8_S lab=vss}
+T {same clamp on the mean side} 80 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 380 2860 0 0 {name=R20
+w=0.5e-6
+l=8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 2830 0 0 {name=l_R20_P lab=cb}
+C {lab_pin.sym} 380 2890 0 0 {name=l_R20_M lab=kb}
+C {sg13g2_pr/rhigh.sym} 640 2860 0 0 {name=R21
+w=0.5e-6
+l=16e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 2830 0 0 {name=l_R21_P lab=kb}
+C {lab_pin.sym} 640 2890 0 0 {name=l_R21_M lab=tail}
+C {sg13g2_pr/cap_cmim.sym} 900 2860 0 0 {name=C7
+model=cap_cmim
+w=2.2e-6
+l=2.2e-6
 m=1
-model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 140 2050 0 1 {name=l_M12_D lab=pbl}
-C {lab_pin.sym} 100 2080 0 0 {name=l_M12_G lab=nbiasf}
-C {lab_pin.sym} 140 2110 0 1 {name=l_M12_S lab=vss}
-C {lab_pin.sym} 140 2080 0 1 {name=l_M12_B lab=vss}
-T {400 uA into the bleed diode} 80 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 2080 0 0 {name=M13
-l=0.45u
-w=40u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 400 2110 0 1 {name=l_M13_D lab=pbl}
-C {lab_pin.sym} 360 2080 0 0 {name=l_M13_G lab=pbl}
-C {lab_pin.sym} 400 2050 0 1 {name=l_M13_S lab=vtest}
-C {lab_pin.sym} 400 2080 0 1 {name=l_M13_B lab=vtest}
-T {own diode for the bleed gate, 0.5 pF settles in 1 ns} 340 2130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2830 0 0 {name=l_C7_c0 lab=cb}
+C {lab_pin.sym} 900 2890 0 0 {name=l_C7_c1 lab=kb}

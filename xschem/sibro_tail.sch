@@ -27,11 +27,11 @@ N 120 30 120 50 {lab=vss}
 C {lab_pin.sym} 120 50 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 120 0 140 0 {lab=vss}
 C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {38/15 of the gate diode, near 0.95 mA: moderate inversion keeps Vdsat near 0.12 V, short L keeps the gate small} 150 -20 0 0 0.2 0.2 {}
+T {38/30 of the gate diode, near 0.95 mA: moderate inversion keeps Vdsat near 0.12 V, short L keeps the gate small} 150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -45,8 +45,8 @@ N 420 0 440 0 {lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -58,7 +58,7 @@ N 720 -30 720 -50 {lab=gate}
 C {lab_pin.sym} 720 -50 0 0 {name=l11 sig_type=std_logic lab=gate}
 N 720 0 740 0 {lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {wide switch: low gate impedance against drain coupling} 750 -20 0 0 0.2 0.2 {}
+T {wide switch: low gate impedance against drain coupling. Both halves are near threshold at slow_cold, and 4 um each left the gate charging until 7 ns} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M4
 l=0.13u
 w=1u

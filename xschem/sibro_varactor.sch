@@ -18,7 +18,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 0 0 0 {name=MC1
 l=0.13u
 w=1u
 ng=1
-m=28
+m=24
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -31,12 +31,12 @@ N 120 30 120 50 {lab=coarse}
 C {lab_pin.sym} 120 50 0 0 {name=l3 sig_type=std_logic lab=coarse}
 N 120 0 140 0 {lab=vss}
 C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {w=1u l=0.13u: best Q of the rfmode model, 10 at 35 GHz} 150 -20 0 0 0.2 0.2 {}
+T {w=1u l=0.13u: best Q of the rfmode model, 10 at 35 GHz. 24 fingers hold a tuning ratio near 1.08 against the drawn wiring} 150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MC2
 l=0.13u
 w=1u
 ng=1
-m=28
+m=24
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -53,7 +53,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 0 0 0 {name=MC3
 l=0.13u
 w=1u
 ng=1
-m=28
+m=24
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -70,7 +70,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 0 0 0 {name=MC4
 l=0.13u
 w=1u
 ng=1
-m=28
+m=24
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -87,7 +87,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 250 0 0 {name=MF1
 l=0.13u
 w=1u
 ng=1
-m=3
+m=1
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -100,12 +100,12 @@ N 120 280 120 300 {lab=fine}
 C {lab_pin.sym} 120 300 0 0 {name=l19 sig_type=std_logic lab=fine}
 N 120 250 140 250 {lab=vss}
 C {lab_pin.sym} 140 250 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {m=3: two off networks move f by 0.2 of the coarse range} 150 230 0 0 0.2 0.2 {}
+T {one finger: the two off networks move f by about a twelfth of the coarse range} 150 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 250 0 0 {name=MF2
 l=0.13u
 w=1u
 ng=1
-m=3
+m=1
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -122,7 +122,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 250 0 0 {name=MF3
 l=0.13u
 w=1u
 ng=1
-m=3
+m=1
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
@@ -139,7 +139,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 250 0 0 {name=MF4
 l=0.13u
 w=1u
 ng=1
-m=3
+m=1
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from sibro.measure import MeasureError, amplitude, crossings, emit, window, worst
+from sibro.measure import MeasureError, amplitude, crossings, emit, mean, window, worst
 from sibro.rawfile import RawFileError, read_raw
 
 RATIO = 256
@@ -27,6 +27,9 @@ LEAD = 5e-12
 # moving by less than REST (kickback through the source resistance)
 IDLE_SPAN = 10e-9
 REST = 10e-3
+
+# the input counts as started once its two sides differ by this much
+STARTED = 20e-3
 
 
 def load(name):
@@ -143,6 +146,22 @@ def first_edge_cycles(raw, level):
     return input_edge(edges, STAGES + 1, float(rises[0])) - start + 1
 
 
+def release_cycles(raw, level, fin):
+    """Input cycles from the later of reset release and input start to stage 1's first toggle."""
+    t = raw.scale
+    t_from = release_time(raw, level)
+    signal = raw["v(inp)"] - raw["v(inn)"]
+    started = np.nonzero(np.abs(signal) > STARTED)[0]
+    if started.size == 0:
+        raise MeasureError("the input never starts")
+    start = max(t_from, float(t[started[0]]))
+    edges = chain_edges(raw, level, start)
+    toggles = np.sort(np.concatenate(edges[1]))
+    if toggles.size == 0:
+        raise MeasureError("the first stage never toggles after the release")
+    return (float(toggles[0]) - start) * fin
+
+
 def idle_edges(raw, level):
     """div_clk rising edges with no input over IDLE_SPAN after the release."""
     t = raw.scale
@@ -157,8 +176,7 @@ def idle_edges(raw, level):
 
 
 def mean_ma(raw, vector, t_from):
-    t, current = window(raw.scale, raw[vector], t_from, None)
-    return float(np.trapezoid(current, t) / (t[-1] - t[0])) * 1e3
+    return mean(raw.scale, raw[vector], t_from) * 1e3
 
 
 def output_mv(raw, t_from):
@@ -184,11 +202,24 @@ def div():
     emit("vtest_ma", -mean_ma(raw, "i(vt)", release_time(raw, level)))
 
 
+START_RUNS = {"18g2": 18.2e9, "36g": 36e9}
+RELEASE_RUNS = {"16g": 16e9, "41g": 41e9}
+IDLE_OFFSETS_MV = (0, 50, 100)
+
+
 def start():
     level = logic_level()
-    emit("first_edge_cycles_18g2", first_edge_cycles(load("start_18g2.raw"), level))
-    emit("first_edge_cycles_36g", first_edge_cycles(load("start_36g.raw"), level))
-    emit("idle_edges", idle_edges(load("start_idle.raw"), level))
+    for tag, fin in START_RUNS.items():
+        raw = load(f"start_{tag}.raw")
+        emit(f"first_edge_cycles_{tag}", first_edge_cycles(raw, level))
+        emit(f"release_cycles_{tag}", release_cycles(raw, level, fin))
+    for tag, fin in RELEASE_RUNS.items():
+        emit(f"release_cycles_{tag}", release_cycles(load(f"release_{tag}.raw"), level, fin))
+    counts = []
+    for offset in IDLE_OFFSETS_MV:
+        counts.append(idle_edges(load(f"start_idle_{offset}mv.raw"), level))
+        emit(f"idle_edges_{offset}mv", counts[-1])
+    emit("idle_edges", int(worst(counts, "max")))
 
 
 def buffer():

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from sibro.bands import BANDS, check_end, group_difference, in_window
-from sibro.measure import MeasureError, amplitude, crossings, emit, frequency
+from sibro.measure import MeasureError, amplitude, crossings, emit, frequency, mean
 from sibro.rawfile import RawFileError, read_raw
 
 SETTLED = 3e-9
@@ -71,8 +71,7 @@ def main(argv):
 
     # test-supply current of buffer, divider and converter bias, settled;
     # a source delivering current reads negative
-    last = (t >= run_end - SETTLED) & (t <= run_end)
-    current = -np.trapezoid(raw["i(vsup_vtest)"][last], t[last]) / (t[last][-1] - t[last][0])
+    current = -mean(t, raw["i(vsup_vtest)"], t_from=run_end - SETTLED, t_to=run_end)
     emit("vtest_ma", current * 1e3)
 
     # first divided edge; with none, the run has no first-edge figures and

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sibro.bands import BANDS, check_end, group_difference, in_window
-from sibro.measure import MeasureError, amplitude, emit, frequency, half_span, peak, worst
+from sibro.measure import MeasureError, amplitude, emit, frequency, half_span, mean, peak, worst
 from sibro.rawfile import RawFileError, read_raw
 
 PORTS = ("p1", "p2", "p3", "p4")
@@ -18,11 +18,12 @@ MACRO = "xdut."
 CORES = "xvco.xcores."
 
 # time windows of the transient benches, in seconds
-OSC_END = 10e-9
-OSC_STEADY = 3e-9
-TUNE_ENDS = {"bottom": 8e-9, "top": 12e-9}
-TUNE_STEADY = 2e-9
-IDD_END = 8e-9
+OSC_END = 7e-9
+OSC_STEADY = 1.5e-9
+TUNE_ENDS = {"top": 5.6e-9, "bottom": 9.2e-9}
+TUNE_WINDOW = 0.6e-9
+IDD_END = 5.5e-9
+IDD_STEADY = 1e-9
 BIAS_END = 4e-9
 BIAS_STEADY = 0.5e-9
 SUPPLY_UP = 0.2e-9
@@ -32,8 +33,26 @@ SUPPLY_UP = 0.2e-9
 LEAST_SWING = 0.05
 MOST_STANDING = 0.01
 
+# A tuning end counts only where the tank holds at least the start-up
+# limit in two successive windows, the second no more than HOLD_FALL below
+# the first. A ring that dies with a loop gain of 0.9 falls by about 40%
+# from one window to the next.
+LEAST_HOLD = 0.3
+HOLD_FALL = 0.02
+
+# the coarse line's mean over the windows must stand this close to its
+# tuning end; the tank's swing rides on it through the varactors
+COARSE_SETTLED = 0.01
+
 VARACTOR_FREQUENCIES = ((18.5e9, "18g5"), (23.9e9, "23g9"), (34.75e9, "34g75"))
 VARACTOR_SETTINGS = (("vtbottom", "vt0p1"), ("vtmid", "vtmid"), ("vttop", "vttop"))
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_VDD is not set") from error
 
 
 def load(name):
@@ -58,46 +77,82 @@ def steady_tone(raw, band, end, steady):
 # Benches
 # ---------------------------------------------------------------------------
 
-def osc(band):
-    raw = load(f"osc_{band}.raw")
+def started_tone(raw, band, prefix):
+    """Amplitude gauge, swing and frequency (None if not started) after power-up."""
     t = check_end(raw, OSC_END)
-    tank = group_difference(raw, band, MACRO)
+    tank = group_difference(raw, band, prefix)
     # a tank that has not started has no whole cycles: its half span bounds
     # whatever it swings, and stands as its amplitude
     running = half_span(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) >= LEAST_SWING
     gauge = amplitude if running else half_span
     swing = gauge(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END)
+    emit("amp_mv", swing * 1e3)
+    if not running:
+        print(f"tank: {band} band tank swings {swing * 1e3:.1f} mV, it is not oscillating; "
+              "no frequency printed", file=sys.stderr)
+        return gauge, None
+    freq = frequency(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e-9
+    return gauge, freq
+
+
+def osc(band):
+    raw = load(f"osc_{band}.raw")
+    gauge, freq = started_tone(raw, band, MACRO)
+    t = raw.scale
 
     # every core collector sits on a port and every emitter on a tail
     vce = [peak(t, raw[f"v({MACRO}{port})"] - raw[f"v({MACRO}{CORES}{tail})"],
                 t_from=SUPPLY_UP)
            for port in PORTS for tail in TAILS]
     divider_in = raw[f"v({MACRO}bufp)"] - raw[f"v({MACRO}bufn)"]
-    emit("amp_mv", swing * 1e3)
     emit("vce_peak_v", worst(vce, "max"))
     emit("div_in_mv", gauge(t, divider_in, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e3)
 
     # A tank that has not started has no frequency: freq_ghz is left out,
     # and the start-up and divider-input rows fail on the figures above.
-    if not running:
-        print(f"tank: {band} band tank swings {swing * 1e3:.1f} mV, it is not oscillating; "
-              "no frequency printed", file=sys.stderr)
-        return
-    freq = frequency(t, tank, t_from=OSC_END - OSC_STEADY, t_to=OSC_END) * 1e-9
-    emit("freq_ghz", freq)
-    in_window(band, freq)
+    if freq is not None:
+        emit("freq_ghz", freq)
+        in_window(band, freq)
+
+
+def cores(band):
+    """The drawn core alone on the coil: its ports are nets of the deck itself."""
+    _, freq = started_tone(load(f"cores_{band}.raw"), band, "")
+    if freq is not None:
+        emit("freq_ghz", freq)
+        in_window(band, freq)
+
+
+def held_tone(raw, band, end):
+    """Frequency in GHz over two windows before end, and the swing of each."""
+    first = steady_tone(raw, band, end - TUNE_WINDOW, TUNE_WINDOW)[1]
+    second = steady_tone(raw, band, end, TUNE_WINDOW)[1]
+    freq = steady_tone(raw, band, end, 2 * TUNE_WINDOW)[0]
+    return freq, first, second
 
 
 def tune(band):
     raw = load(f"tune_{band}.raw")
-    ends = {}
-    for setting, end in TUNE_ENDS.items():
-        freq, _ = steady_tone(raw, band, end, TUNE_STEADY)
-        in_window(band, freq)
-        ends[setting] = freq
     t = raw.scale
     coarse = raw[f"v({MACRO}xvco.coarse{BANDS[band].core})"]
-    gate = [peak(t, raw[f"v({MACRO}{port})"] - coarse, t_from=SUPPLY_UP) for port in PORTS]
+    vdd = supply()
+    ends = {}
+    for setting, end in TUNE_ENDS.items():
+        target = 0.1 if setting == "bottom" else vdd - 0.1
+        level = mean(t, coarse, end - 2 * TUNE_WINDOW, end)
+        if abs(level - target) > COARSE_SETTLED:
+            raise MeasureError(f"the coarse line is not settled at the {setting} tuning end: "
+                               f"{level:.3f} V for {target:.3f} V")
+        freq, first, second = held_tone(raw, band, end)
+        emit(f"amp_{setting}_mv", second * 1e3)
+        if min(first, second) < LEAST_HOLD or second < (1 - HOLD_FALL) * first:
+            raise MeasureError(f"the tank does not hold at the {setting} tuning end: "
+                               f"{first * 1e3:.1f} mV, then {second * 1e3:.1f} mV")
+        in_window(band, freq)
+        ends[setting] = freq
+    # gate stress of the steady tank at each end, clear of the kick
+    gate = [peak(t, raw[f"v({MACRO}{port})"] - coarse, t_from=end - 2 * TUNE_WINDOW, t_to=end)
+            for port in PORTS for end in TUNE_ENDS.values()]
     emit("f_vt_bottom_ghz", ends["bottom"])
     emit("f_vt_top_ghz", ends["top"])
     emit("fmin_ghz", worst(ends.values(), "min"))
@@ -107,10 +162,9 @@ def tune(band):
 
 def idd():
     raw = load("idd.raw")
-    steady_tone(raw, "high", IDD_END, TUNE_STEADY)
-    t = raw.scale
-    last = (t >= IDD_END - 1e-9) & (t <= IDD_END)
-    current = -np.trapezoid(raw["i(vsup_vdd)"][last], t[last]) / (t[last][-1] - t[last][0])
+    steady_tone(raw, "high", IDD_END, IDD_STEADY)
+    # a source delivering current reads negative
+    current = -mean(raw.scale, raw["i(vsup_vdd)"], t_from=IDD_END - IDD_STEADY, t_to=IDD_END)
     emit("idd_core_ma", current * 1e3)
 
 
@@ -153,12 +207,12 @@ def bias():
 
 
 def main(argv):
-    if len(argv) == 3 and argv[1] in ("osc", "tune") and argv[2] in BANDS:
-        {"osc": osc, "tune": tune}[argv[1]](argv[2])
+    if len(argv) == 3 and argv[1] in ("osc", "tune", "cores") and argv[2] in BANDS:
+        {"osc": osc, "tune": tune, "cores": cores}[argv[1]](argv[2])
     elif len(argv) == 2 and argv[1] in ("idd", "varactor", "bias"):
         {"idd": idd, "varactor": varactor, "bias": bias}[argv[1]]()
     else:
-        raise MeasureError("usage: python3 -m sibro.post.tank osc|tune low|mid|high, "
+        raise MeasureError("usage: python3 -m sibro.post.tank osc|tune|cores low|mid|high, "
                            "or idd|varactor|bias")
 
 

@@ -62,7 +62,8 @@ From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2
 
 A row that reads "not measured" has a corner at which its bench gave no
 figure; signoff/pending says which corner and why. The tables are written by
-`python3 -m sibro.results SPEC_FOLDER LABEL` from the run's spec folder. The
+`python3 -m sibro.results LABEL SPEC_FOLDER...` from the spec folders of the
+two sign-off runs, and the README's holds every locked row. The
 datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
 the run that made it. Rows that are not met yet, and parts that are
 not built yet, are listed in signoff/pending.
@@ -74,6 +75,8 @@ On a fresh machine of this project's kind, from the repository root:
 ```
 make run     # whole-circuit run at the typical corner
 make test    # what CI runs: netlists, counter build, unit tests, sign-off
+make layout  # the drawn core, build/layout/sibro_cores.gds
+make extract # its extraction and the RF netlist that the benches simulate
 ```
 
 `make run` simulates the whole macro in ngspice in the low band and test mode,
@@ -81,13 +84,33 @@ with the counter in d_cosim, and prints the tank frequency (freq_ghz), the tank
 amplitude (amp_mv), the time of the first divided edge (first_edge_ns) and the
 counter's reading of that edge (edges_registered).
 
-`make test` builds the xschem netlists and the d_cosim counter, runs the unit
-tests of the measurement code, and then `signoff run signoff/sibro.toml`.
+`make test` builds the xschem netlists, the d_cosim counter and the extracted
+core, runs the unit tests of the measurement code, and then
+`signoff run signoff/sibro_cores.toml` and `signoff run signoff/sibro.toml`.
+
+`make layout` draws the three cores, their varactors and tails with Magic from
+the kit's devices, and `make extract` extracts them through
+`signoff extract` and writes build/extracted/sibro_cores_rf.spice, with every
+varactor finger in RF mode. `make picture` renders doc/layout_cores.png.
+
+Runs too long for CI are make targets that write their records to runs/:
+
+```
+make div_range      # divider ratio at 16 and 41 GHz, four corners
+make chain          # ratio behind a 300 mV high-band tank, four corners
+make supply_order   # each supply first by 1 us, tst toggled, four corners
+make band_change    # band code stepped through sibro_ctrl, typ and slow_cold
+make crossings      # each block's shortest bench at the crossing corners
+```
+
+Each calls `signoff sim` once a corner with `-j 1` (`make JOBS=2 ...` to
+change it) and writes runs/TARGET.txt. doc/verification.rst describes them
+and gives their results.
 
 ## Tools
 
 The project needs ngspice with its XSPICE d_cosim and Icarus bridge, xschem,
-Icarus Verilog, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the
+Icarus Verilog, Yosys, Magic, KLayout, Netgen, Python 3 with numpy, scipy, matplotlib and pytest, the
 IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed
 on this project's machines. `signoff` judges every figure against the
 specification's limits. Only a last line of SIGNOFF PASS is signed off. A last
@@ -100,8 +123,11 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list.
 | xschem | leaf schematics, one block a file |
 | spice | hand-written levels above the leaves: coil model, drawn-core level, VCO, divider chain, counter cell and top level |
 | rtl | sibro_ctrl and its d_cosim wrapper |
+| layout | Magic script of the drawn core, kit PCell export, RF netlist writer and picture |
 | benches | ngspice testbenches |
 | sibro | Python measurement code, bench post-processing and the coil fit |
 | tests | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | signoff | sign-off configuration, the locked limits and the pending list |
+| runs | configuration of the recorded runs and their records |
+| crossings | configuration of the crossing corners |
 | doc | datasheet, design review and design failures |
