@@ -31,6 +31,10 @@ test: all extract
 
 netlists: $(NETLISTS)
 
+# the divide-by-2 netlists expand the latch below them
+build/xschem/sibro_div2.spice build/xschem/sibro_div2f.spice build/xschem/sibro_div2l.spice: \
+  xschem/sibro_latch.sch xschem/sibro_latch.sym
+
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

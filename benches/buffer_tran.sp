@@ -12,8 +12,8 @@ buffer_tran: test buffer gain and output amplitude in the three port groupings
 * Supplies and control
 * ----------------------------------------------------------------------------
 
-* The divider load has no operating point that ngspice finds reliably, so the
-* run starts from zero (uic) and ramps both supplies over 1 ns.
+* The divider's input section has no operating point that ngspice finds
+* reliably, so the run starts from zero (uic) and ramps both supplies over 1 ns.
 vt     vtest 0 pwl(0 0 1n {vtest})
 vd     vdd 0 pwl(0 0 1n {vdd})
 vmb    vtest vtestb 0
@@ -46,11 +46,12 @@ xrp3   t3 p3 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 xrp4   t4 p4 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 
 * ----------------------------------------------------------------------------
-* Buffer and its load, the divider
+* Buffer and its load, the divider's input section
 * ----------------------------------------------------------------------------
 
 xbuf   p1 p2 p3 p4 outp outn tst ibuf vtestb vdd 0 sibro_buffer
-xdiv   outp outn rst dp dn idiv tst vtest vdd 0 sibro_divider
+xdin   outp outn rst s1p s1n hold nbias nbiasf idiv tst vtest vdd 0
++      sibro_divider_input
 
 .control
 set num_threads=1

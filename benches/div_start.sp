@@ -53,7 +53,9 @@ xlp    lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Gear at a reltol of 1e-3 gave the same ratio and supply current as at 1e-4
+* in the div bench at slow and typ, mismatch samples included.
+option method=gear reltol=1e-3
 save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s1p) v(xdiv.s1n) v(xdiv.s2p) v(xdiv.s2n) v(xdiv.s3p) v(xdiv.s3n)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)

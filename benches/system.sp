@@ -15,11 +15,13 @@ system: whole circuit, low band in test mode, counter in d_cosim
 set num_threads=1
 
 * ngspice cuts trtol from 7 to 1 in any circuit that holds an XSPICE device.
-* xtrtol keeps the default and halves the run, with the same first divided
+* xtrtol restores a loose trtol and halves the run, with the same first divided
 * edge and count as under trtol 1. Gear with a reltol of 1e-3 gave the same
 * figures as the trapezoidal rule at 1e-4 in 80% of the time (slow_cold),
-* where the trapezoidal rule at 1e-3 stopped on a timestep too small.
-set xtrtol=7
+* where the trapezoidal rule at 1e-3 stopped on a timestep too small. At 7 the
+* typical run stopped on a timestep too small in a core npn at 12.9 ns after
+* the divider's rework, and at 5 it ran through.
+set xtrtol=5
 option method=gear reltol=1e-3
 tran 1p 17.5n
 write system.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)

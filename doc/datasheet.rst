@@ -630,6 +630,13 @@ the schematic port reads 286.5 fF with a Q of 12.6, a Q ratio of 1.11
 rfmode reads 2.6. The own row varactor_layout_q holds the ratio between 0.9
 and 1.2.
 
+The high-band tank Q is therefore about 6.4, the coil's 12 in parallel with
+the extracted port's 13.9 (1/Q = 1/12 + 1/13.9), and not the 9 that the tank
+budget assumed. The coarse varactor reaches only 9.6 to 10.2 at 34.75 GHz with
+rfmode=1 (varactor_ac, four corners, clean-clone run of commit 906d298), against
+the 25 of its own row, which stays open with three recorded attempts. The high
+band still starts with at least 505.8 mV (osc_high, slow, same run).
+
 7.4 Extracted core against the schematic
 ----------------------------------------
 

@@ -249,7 +249,106 @@ planned after the first cut looked for what that work would leave broken.
        successive windows, the second no more than 2% below the first.
      - tune_low, tune_mid and tune_high.
 
-5 Found sound
+5 Review of the redesigned input detection
+==========================================
+
+The divider's input section (bias, reset, detector and stage 1) was reviewed
+before it landed by one reader who had only the specification and the chain's
+part of the plan. Thirty-nine transients of the whole divider (without the
+converter, counting sign changes of outp - outn) were run at typ, slow,
+slow_cold and fast, with a fixed-seed mismatch set of 60 runs of the input
+section at slow, 57 of which converged. That set ran with the earlier stage-1
+latch. div_start itself, transient noise, parasitics and mismatch at the other
+corners were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Power-up and tst rise release stage 1 with no input
+     - With no input, g stays high for 3.7 to 5.2 ns after the supplies ramp.
+       With tst rising after rst is released, outp - outn changes sign 7 to
+       61 times, and 68 to 79 times with vdd 5 ns ahead of vtest.
+     - serious
+     - Hold the detector off until several ns after run, tst and vtest are
+       all up, and let g default low while the comparator is under-biased.
+     - Pending (detector_power_up).
+   * - 23
+     - div_start's release cases do not test the detector at 125 C
+     - At slow and slow_cold rel1 rises before the late input starts, and
+       the idle cases leave about 0.2 ns against g falling at slow_cold.
+     - moderate
+     - Start the input at least 3 ns after the release and require rel1 to
+       stay low until then.
+     - Pending (div_start_release_timing).
+   * - 24
+     - Release takes 12 to 129 input cycles
+     - From a 150 mV step, rel1 rises after 0.77 ns (fast, 16 GHz) to
+       3.15 ns (slow, 41 GHz). The rectifier settles within 0.25 ns and the
+       comparator's o1 slews at about 0.4 V/ns.
+     - serious
+     - Clamp o1, raise the comparator current or shrink xmc5, and set the
+       second stage's trip near the rest level of o1.
+     - Pending (detector_release).
+   * - 25
+     - Threshold near 150 mV at 125 C
+     - The trip amplitude is 62 to 69 mV at -40 C, 77 to 83 mV at typ and
+       101 to 116 mV at slow. At slow and 41 GHz a 150 mV input gives -42 mV
+       at the comparator against +61 mV at rest.
+     - serious
+     - A lower trip ratio, checked with finding 26.
+     - Pending (detector_threshold_hot).
+   * - 26
+     - Mismatch can fire the detector at rest or keep it off at 150 mV
+     - At slow the comparator input spreads by 16 to 20 mV sd, and 3 of 29
+       and 5 of 28 seeds had not fired within 5.5 ns at 0 and 100 mV offset.
+     - serious
+     - Several common-centroid units for each rectifier and replica npn,
+       and a mismatch case at slow with 100 mV offset.
+     - Pending (detector_mismatch).
+   * - 27
+     - Hold followers past the npn13G2 Vce limit
+     - xqy and xqy1 carry 2.5 to 2.9 V once the hold lines fall.
+     - serious
+     - Drive the hold lines from a thick-oxide nMOS follower.
+     - supply_order, pending (hold_follower_vce).
+   * - 28
+     - Thin-oxide replica drain above the core supply
+     - The drain of xmnt settles at 1.38 to 1.65 V and peaks at 2.18 V with
+       vtest after vdd.
+     - moderate
+     - A thick-oxide cascode on xmnt.
+     - Pending (bias_replica_overstress).
+   * - 29
+     - No hysteresis in the release
+     - At slow g takes about 1.1 ns from 0.3 to 2 V. Noise near the
+       threshold could re-hold stage 1 inside a count gate.
+     - moderate
+     - Positive feedback from det onto the replica load, or a release held
+       until rst.
+     - Pending (detector_hysteresis).
+   * - 30
+     - Stale latch netlist in the build
+     - The divide-by-2 netlist did not follow an edit of the latch, so the
+       runs above used the earlier stage-1 tail.
+     - moderate
+     - The Makefile makes every divide-by-2 netlist depend on the latch.
+     - make netlists.
+
+The reviewer found sound the rest state with no input at every corner with 0
+and 100 mV offset (g below 6 uV, hold1 at 1.47 to 1.97 V), the offset
+cancellation without mismatch (under 1 mV at rest), the full drive of the
+switch once fired (g at 2.08 to 2.65 V) and the held chain with vtest 5 ns
+ahead of vdd.
+
+6 Found sound
 =============
 
 The reviewers found sound the port groups, the cancellation of the base drive

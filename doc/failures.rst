@@ -429,3 +429,40 @@ a Vce of 1.641 V as the tank started at 1011 ns, and 1.591 V with vdd first
 swing pulls its base about 0.8 V below vtest, so it carries that swing plus a
 Vbe. The pre-redesign record gave 1.589 V with vdd first, so the buffer's clamp
 does not cause it. Not fixed yet. It waits for the divider's input rework.
+
+41 Divider stages settled balanced at 125 C
+===========================================
+
+At slow the input detector released stage 1, but both latches settled with
+equal outputs (s1p and s1n within 3 mV near 2.18 V) and the input's 36 GHz fed
+through to the next stage, so div_clk never rose (div, slow). At 125 C rppd
+falls and VT rises, so the latch's loop gain at the 0.75 mA tail and 0.7 um
+load was near 2, and with the clock followers passing only a third of the
+input at 36 GHz the balanced state was stable. Stage 1 is now its own cell,
+sibro_div2f, with a 120 um tail and 0.85 um loads on the parametrised latch.
+With stage 1 dividing, stage 3 then stayed balanced behind stage 2's 0.25 V
+swing and stages 4 to 8 ran free near 18 GHz with 0.13 V (div, slow). The
+standard latch's load went from 0.7 to 1 um. A four-stage chain run behind the
+detector then divided 16, 36 and 41 GHz from 150 mV at slow, slow_cold, typ and
+fast. To stay inside the 30 mA budget of the test supply, stages 5 to 8,
+which see at most 2.6 GHz, take the latch at half the tail and twice the load
+(sibro_div2l), for the same swing.
+
+42 Test mirrors starved the divider at slow
+==========================================
+
+In the whole-circuit run at slow the divider's stages 4 to 8 toggled out of
+turn and div_clk never rose (system, slow), although the div bench divided at
+slow. The bias block gave the buffer and divider 78 uA instead of 100 uA at
+slow, because at 1.14 V on its gate the 5 um thick-oxide cascode left the lv
+mirror below it in triode. A four-stage chain run at slow lost stage 4 at
+65 uA and was marginal at 80 uA. The cascodes are now 20 um wide, and the
+mirrors give 104 uA at slow, 111 uA at typ and 123 uA at fast (DC runs of the
+bias block with a pMOS diode load).
+
+43 Whole-circuit run stopped at typ after the divider's rework
+=============================================================
+
+With xtrtol at 7 the typical whole-circuit run stopped at 12.9 ns on a
+timestep too small in a core npn13G2. An xtrtol of 5 and a reltol of 5e-4
+both ran through. The bench now sets xtrtol to 5, which took fewer steps.

@@ -126,7 +126,7 @@ xis4   detn det vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Stage 1
 * ----------------------------------------------------------------------------
 
-xs1    inp inn hold1 s1p s1n nbias nbiasf vtest vss sibro_div2
+xs1    inp inn hold1 s1p s1n nbias nbiasf vtest vss sibro_div2f
 
 .ends sibro_divider_input
 
@@ -143,9 +143,9 @@ xin    inp inn rst s1p s1n hold nbias nbiasf ibias tst vtest vdd vss
 xs2    s1n s1p hold s2p s2n nbias nbiasf vtest vss sibro_div2
 xs3    s2n s2p hold s3p s3n nbias nbiasf vtest vss sibro_div2
 xs4    s3n s3p hold s4p s4n nbias nbiasf vtest vss sibro_div2
-xs5    s4n s4p hold s5p s5n nbias nbiasf vtest vss sibro_div2
-xs6    s5n s5p hold s6p s6n nbias nbiasf vtest vss sibro_div2
-xs7    s6n s6p hold s7p s7n nbias nbiasf vtest vss sibro_div2
-xs8    s7n s7p hold outp outn nbias nbiasf vtest vss sibro_div2
+xs5    s4n s4p hold s5p s5n nbias nbiasf vtest vss sibro_div2l
+xs6    s5n s5p hold s6p s6n nbias nbiasf vtest vss sibro_div2l
+xs7    s6n s6p hold s7p s7n nbias nbiasf vtest vss sibro_div2l
+xs8    s7n s7p hold outp outn nbias nbiasf vtest vss sibro_div2l
 
 .ends sibro_divider

@@ -620,8 +620,8 @@ C {lab_pin.sym} 140 1900 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {9/8 of the reference diode: 100 uA at the lower drain voltage under the cascode} 150 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1900 0 0 {name=M61
 l=0.45u
-w=5u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -633,7 +633,7 @@ N 420 1930 420 1950 {lab=ibuf_low}
 C {lab_pin.sym} 420 1950 0 0 {name=l157 sig_type=std_logic lab=ibuf_low}
 N 420 1900 440 1900 {lab=vss}
 C {lab_pin.sym} 440 1900 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {sg13_hv cascode: its drain is in the vtest domain, up to 2.75 V} 450 1880 0 0 0.2 0.2 {}
+T {sg13_hv cascode: its drain is in the vtest domain, up to 2.75 V. Wide, so that at slow its lower Vgs leaves the mirror out of triode (78 uA at 5 um, 104 uA at 20 um)} 450 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=M62
 l=0.5u
 w=18u
@@ -651,8 +651,8 @@ N 720 1900 740 1900 {lab=vss}
 C {lab_pin.sym} 740 1900 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1900 0 0 {name=M63
 l=0.45u
-w=5u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -681,8 +681,8 @@ N 1320 1900 1340 1900 {lab=vss}
 C {lab_pin.sym} 1340 1900 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1900 0 0 {name=M65
 l=0.45u
-w=5u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}

@@ -21,7 +21,7 @@ C {iopin.sym} -200 240 0 0 {name=p9 lab=vtest}
 C {iopin.sym} -200 270 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=R1
 w=1e-6
-l=0.7e-6
+l=\{rload\}
 model=rppd
 body=vss
 spiceprefix=X
@@ -29,10 +29,10 @@ b=0
 m=1}
 C {lab_pin.sym} 120 -30 0 0 {name=l_R1_P lab=vtest}
 C {lab_pin.sym} 120 30 0 0 {name=l_R1_M lab=qp}
-T {load 250 ohm, 0.22 V swing at 0.9 mA} 80 50 0 0 0.2 0.2 {}
+T {load about 350 ohm at 1 um, 0.3 V swing at 0.9 mA} 80 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 0 0 0 {name=R2
 w=1e-6
-l=0.7e-6
+l=\{rload\}
 model=rppd
 body=vss
 spiceprefix=X
@@ -40,7 +40,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 -30 0 0 {name=l_R2_P lab=vtest}
 C {lab_pin.sym} 380 30 0 0 {name=l_R2_M lab=qn}
-T {load 250 ohm, 0.22 V swing at 0.9 mA} 340 50 0 0 0.2 0.2 {}
+T {load about 350 ohm at 1 um, 0.3 V swing at 0.9 mA} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -107,8 +107,8 @@ C {lab_pin.sym} 920 260 0 1 {name=l_Q7_S lab=vss}
 T {reset takes the tail, forces qp low; v type for Vce 1.9 V} 860 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 260 0 0 {name=M1
 l=0.13u
-w=60u
-ng=12
+w=\{tailw\}
+ng=\{tailng\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -116,4 +116,4 @@ C {lab_pin.sym} 1180 230 0 1 {name=l_M1_D lab=tail}
 C {lab_pin.sym} 1140 260 0 0 {name=l_M1_G lab=nbias}
 C {lab_pin.sym} 1180 290 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 1180 260 0 1 {name=l_M1_B lab=vss}
-T {tail 15x the 4u reference, saturated at 0.25 V} 1120 310 0 0 0.2 0.2 {}
+T {tail 15x the 4u reference at 60 um, saturated at 0.25 V} 1120 310 0 0 0.2 0.2 {}
