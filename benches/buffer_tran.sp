@@ -58,22 +58,25 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(outp) v(outn) i(vmb)
 
+* Steps of up to 1 ps read the gain at 41 GHz about 1% below 0.5 ps steps
+* (2.544 against 2.571 at slow), because the amplitude is taken from the
+* samples, and the error errs low.
 * small-signal gain, 20 mV tank in the low-band grouping
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_gain_16g.raw
 alterparam fin=41g
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_gain_41g.raw
 
 * amplitude at 41 GHz: low band p1 p2 against p3 p4
 alterparam tank=0.3
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_low_300.raw
 alterparam tank=0.6
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_low_600.raw
 
 * mid band: p1 p4 against p2 p3
@@ -81,11 +84,11 @@ alterparam s2=-1
 alterparam s4=1
 alterparam tank=0.3
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_mid_300.raw
 alterparam tank=0.6
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_mid_600.raw
 
 * high band: p1 p3 against p2 p4
@@ -93,11 +96,11 @@ alterparam s3=1
 alterparam s4=-1
 alterparam tank=0.3
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_high_300.raw
 alterparam tank=0.6
 reset
-tran 0.5p 6n 0 0.5p uic
+tran 0.5p 6n 0 1p uic
 write buffer_high_600.raw
 .endc
 

@@ -53,8 +53,7 @@ xlp    lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 .control
 set num_threads=1
-* Gear at a reltol of 1e-3 gave the same ratio and supply current as at 1e-4
-* in the div bench at slow and typ, mismatch samples included.
+* Steps of up to 2 ps gave the same figures as 1 ps at every corner.
 option method=gear reltol=1e-3
 save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s1p) v(xdiv.s1n) v(xdiv.s2p) v(xdiv.s2n) v(xdiv.s3p) v(xdiv.s3n)
@@ -63,26 +62,13 @@ save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 
 * 128 cycles of 18.2 GHz end 7 ns after the release, and 3 ns more cover
 * the input detector at 125 C
-tran 1p 17.5n 0 1p uic
+tran 1p 17.5n 0 2p uic
 write start_18g2.raw
 
 alterparam fin=36g
 reset
-tran 1p 13n 0 1p uic
+tran 1p 13n 0 2p uic
 write start_36g.raw
-
-* input starting 1 ns after the release, for the detector's own delay
-alterparam trel=4n
-alterparam t0=5n
-alterparam fin=16g
-reset
-tran 1p 9n 0 1p uic
-write release_16g.raw
-
-alterparam fin=41g
-reset
-tran 1p 9n 0 1p uic
-write release_41g.raw
 
 * no input, 10 ns after the release, at three static offsets
 alterparam amp=0

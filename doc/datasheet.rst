@@ -498,14 +498,44 @@ converter. While rst_n is low, band is 11 or tst is low, the divider is held in
 reset and div_clk stays low. The first stage is also held in reset until the
 input detector sees the divider input running. The detector compares the
 collector currents of two npn on the input with those of a matched pair on the
-input's mean, so a static differential offset never releases the stage, and it
-turns over near 1.35 VT of single-ended amplitude (about 70 mV between inp and
-inn at 27 C). Once released, the first stage toggles on the next input cycle and
-div_clk rises 128 input cycles later (div_start, at 18.2 and 36 GHz). At typ the
-first stage toggles 15 input cycles after reset release at 18.2 GHz and 34 at
-36 GHz, and 18 and 49 cycles after a late input starts at 16 and 41 GHz
-(div_start, typ, 2026-12-23). The chain gives no edge with no input at a
-static offset of 0, 50 or 100 mV.
+input's mean, so a static differential offset does not release the stage
+without mismatch. Its trip amplitude rises with temperature, from 62 to 69 mV
+peak at -40 C through 77 to 83 mV at 27 C to 101 to 116 mV at 125 C, and it
+releases stage 1 0.77 to 3.15 ns after a 150 mV input starts (review of the
+redesigned input detection). Once released, the chain's first div_clk edge
+follows 128 input cycles after stage 1's first toggle at 18.2 and 36 GHz, and
+the chain gives no edge with no input at a static offset of 0, 50 or 100 mV
+(div_start, four corners, 2026-12-24). The detector's open findings, among
+them a release with no input at power-up, are listed in the sign-off pending
+list.
+
+The chain has three divide-by-2 cells on one parametrised latch, tapered by the
+rate each stage sees, as the table below gives. Every stage holds the same
+swing of about 0.3 V at typ, which keeps the latch's loop gain at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages
+     - Cell
+     - Input
+     - Latch tail
+     - Load
+   * - 1
+     - sibro_div2f
+     - 16 to 41 GHz
+     - 120 um, about 1.5 mA
+     - 0.85 um rppd
+   * - 2 to 4
+     - sibro_div2
+     - up to 20.5 GHz
+     - 60 um, about 0.75 mA
+     - 1 um rppd
+   * - 5 to 8
+     - sibro_div2l
+     - up to 2.6 GHz
+     - 30 um, about 0.38 mA
+     - 2 um rppd
 
 The converter's coupled inputs are clamped to vss while tst is low, and the
 clamps and a hold switch on the comparator output engage within 0.5 ns of tst
@@ -729,10 +759,11 @@ are given below.
      - 866.2
      - 1.25
 
-With 10 mismatch samples at typ, nine osc_mid runs give 657.5 to 699.0 mV. The
-tenth stops at the divider's reset release on a timestep too small in the
-buffer's cascode, which saturates on every cycle, so startup_mid_mismatch is
-open (design failures, entry 33).
+With 10 mismatch samples at typ, the osc_mid runs give 653.6 to 695.2 mV
+(signoff sim of osc_mid at typ, 2026-12-24). A sample that stopped on a
+timestep too small in the buffer's cascode at commit 6cede77 (design failures,
+entry 33) runs through after the buffer's cascode clamps and the divider's
+rework. Which of the two changes cleared it was not tested.
 
 The core draws 8.06 mA in the high band at typ (idd, commit 6cede77). The tail
 Vds is least at slow_cold, 0.217 V in the high band (bias_dc). The varactor

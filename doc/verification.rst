@@ -157,15 +157,18 @@ costs a second.
 =========
 
 Every figure below is from the schematic netlists, in the record that its
-target wrote on 2026-12-23 (supply_order on 2026-12-24) at the commit that the
-record's first line names.
+target wrote at the commit and on the date that the record's first line
+names. The supply-order, band-change and crossing records were made before the
+divider's rework, and their divider figures are of the earlier cut.
 A row that gave no value failed.
 
 7.1 Divider over the tuning range
 ---------------------------------
 
-The divider's ratio from make div_range (commit ca19f7f, 13.1 CPU minutes) is
-given below.
+The divider's ratio from make div_range (commit f9a325b, 15.3 CPU minutes) is
+given below. At commit ca19f7f, before the divider's rework (design failures,
+entries 41 and 42), stage 1 was never released at slow and both runs there
+gave no value.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +182,9 @@ given below.
      - 256
      - PASS
    * - slow
-     - no value
-     - no value
-     - FAIL, stage 1 is never released (failure 29)
+     - 256
+     - 256
+     - PASS
    * - slow_cold
      - 256
      - 256

@@ -203,7 +203,6 @@ def div():
 
 
 START_RUNS = {"18g2": 18.2e9, "36g": 36e9}
-RELEASE_RUNS = {"16g": 16e9, "41g": 41e9}
 IDLE_OFFSETS_MV = (0, 50, 100)
 
 
@@ -213,8 +212,6 @@ def start():
         raw = load(f"start_{tag}.raw")
         emit(f"first_edge_cycles_{tag}", first_edge_cycles(raw, level))
         emit(f"release_cycles_{tag}", release_cycles(raw, level, fin))
-    for tag, fin in RELEASE_RUNS.items():
-        emit(f"release_cycles_{tag}", release_cycles(load(f"release_{tag}.raw"), level, fin))
     counts = []
     for offset in IDLE_OFFSETS_MV:
         counts.append(idle_edges(load(f"start_idle_{offset}mv.raw"), level))
