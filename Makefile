@@ -130,7 +130,7 @@ CROSSING_CORNERS = fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES ?= coil_ac varactor_ac bias_dc osc_mid buffer_tran div div_start
 PROBES           = build/runs/supply_order_probes.spice
 
-.PHONY: div_range chain supply_order band_change crossings
+.PHONY: div_range chain supply_order band_change crossings crossings_divider
 
 # record TARGET CONFIG BENCHES CORNERS
 define record
@@ -162,3 +162,7 @@ supply_order: all
 
 crossings: all
 	$(call record,crossings,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS))
+
+# the divider and buffer benches alone, after a change to the test path
+crossings_divider: all
+	$(call record,crossings_divider,$(CROSSINGS),buffer_tran div div_start,$(CROSSING_CORNERS))

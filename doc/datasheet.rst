@@ -196,7 +196,7 @@ counter's benches and its flow are not built yet.
 
 .. results-begin
 
-From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2c, 2026-12-23, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 15471c2, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at.
 
 .. list-table::
    :header-rows: 1
@@ -209,89 +209,89 @@ From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2
      - Status
    * - low_band_bottom
      - at most 18.2 GHz
-     - 17.83
-     - 17.862 (fast)
+     - 17.91
+     - 17.992 (fast)
      - met on the schematic
    * - low_band_top
      - at least 18.8 GHz
-     - 19.34
-     - 19.055 (slow)
+     - 19.3
+     - 18.992 (slow)
      - met on the schematic
    * - mid_band_bottom
      - at most 23.5 GHz
-     - 23.07
-     - 23.169 (fast)
+     - 23.17
+     - 23.358 (fast)
      - met on the schematic
    * - mid_band_top
      - at least 24.3 GHz
-     - 25.02
-     - 24.591 (slow)
+     - 24.91
+     - 24.464 (slow)
      - met on the schematic
    * - high_band_bottom
      - at most 34.3 GHz
-     - 33.25
-     - 33.487 (fast)
+     - 33.69
+     - 34.001 (fast)
      - met on the schematic
    * - high_band_top
      - at least 35.2 GHz
-     - 36.07
-     - 35.397 (slow)
+     - 36.16
+     - 35.517 (slow)
      - met on the schematic
    * - mid_band_bottom_stretch
      - at most 23 GHz
-     - 23.07
-     - 23.169 (fast)
+     - 23.17
+     - 23.358 (fast)
      - missed on the schematic (stretch)
    * - mid_band_top_stretch
      - at least 24.5 GHz
-     - 25.02
-     - 24.591 (slow)
-     - met on the schematic (stretch)
+     - 24.91
+     - 24.464 (slow)
+     - missed on the schematic (stretch)
    * - startup_low
      - at least 300 mV
-     - 601.9
-     - 473 (slow_cold)
+     - 662.4
+     - 512.8 (slow_cold)
      - met on the schematic
    * - startup_mid
      - at least 300 mV
-     - 604.6
-     - 476.74 (slow_cold)
+     - 681.6
+     - 530.93 (slow_cold)
      - met on the schematic
    * - startup_high
      - at least 300 mV
-     - 532.1
-     - 411.5 (slow_cold)
+     - 692.8
+     - 506.11 (slow)
      - met on the schematic
    * - startup_mid_mismatch
      - at least 300 mV
-     - 604.6
-     - 591.71 (typ sample 6)
+     - 681.6
+     - 653.64 (typ sample 5)
      - met on the schematic
    * - vce_low
      - at most 1.6 V
-     - 1.004
-     - 1.0603 (fast)
+     - 1.033
+     - 1.0992 (fast)
      - met on the schematic
    * - vce_mid
      - at most 1.6 V
-     - 1.038
-     - 1.0865 (fast)
+     - 1.084
+     - 1.1425 (fast)
      - met on the schematic
    * - vce_high
      - at most 1.6 V
-     - 1.07
-     - 1.1283 (fast)
+     - 1.164
+     - 1.2498 (fast)
      - met on the schematic
    * - core_current
      - at most 10 mA
-     - 6.733
-     - 6.7334 (typ)
+     - 8.046
+     - 8.0464 (typ)
      - met on the schematic
    * - divider_ratio
      - at least 256, at most 256 cycles
      - 256
-     - -
-     - not measured
+     - 256 (typ)
+     - met on the schematic
    * - divider_ratio_mismatch
      - at least 256, at most 256 cycles
      - 256
@@ -320,8 +320,8 @@ From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2
    * - function
      - at least 1, at most 1 edges
      - 1
-     - 0 (slow)
-     - missed on the schematic
+     - 1 (typ)
+     - met on the schematic
    * - counter_low
      - at most 1 counts
      - -
@@ -377,20 +377,25 @@ From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2
      - -
      - -
      - not measured
+   * - cores_startup_mid
+     - at least 300 mV
+     - 687.6
+     - 545.52 (slow_cold)
+     - met
    * - coil_l_low
-     - at least 293.04, at most 298.96 pH
-     - 296
-     - 296 (typ)
+     - at least 310.56, at most 316.84 pH
+     - 313.7
+     - 313.74 (typ)
      - met
    * - coil_l_mid
-     - at least 175.23, at most 178.77 pH
-     - 177
-     - 177 (typ)
+     - at least 184.83, at most 188.57 pH
+     - 186.7
+     - 186.72 (typ)
      - met
    * - coil_l_high
-     - at least 83.16, at most 84.84 pH
-     - 84
-     - 84 (typ)
+     - at least 85.54, at most 87.26 pH
+     - 86.36
+     - 86.358 (typ)
      - met
    * - coil_q_low
      - at least 11.4, at most 12.6
@@ -409,73 +414,78 @@ From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2
      - met
    * - varactor_q_high
      - at least 25
-     - 10.12
-     - 9.759 (fast)
+     - 9.972
+     - 9.6221 (fast)
      - missed on the schematic
+   * - varactor_layout_q
+     - at least 0.9, at most 1.2
+     - 1.108
+     - 1.1106 (slow)
+     - met
    * - bias_line_drop
      - at most 30 mV
-     - 0.8456
-     - 3.1132 (slow)
+     - 0.9816
+     - 3.7124 (slow)
      - met on the schematic
    * - bias_tail_low
      - at least 0.15 V
-     - 0.3625
-     - 0.25399 (slow_cold)
+     - 0.3635
+     - 0.25015 (slow_cold)
      - met on the schematic
    * - bias_tail_mid
      - at least 0.15 V
-     - 0.3498
-     - 0.2449 (slow_cold)
+     - 0.3508
+     - 0.24029 (slow_cold)
      - met on the schematic
    * - bias_tail_high
      - at least 0.15 V
-     - 0.3288
-     - 0.23089 (slow_cold)
+     - 0.3208
+     - 0.21699 (slow_cold)
      - met on the schematic
    * - divider_input_low
      - at least 150 mV
-     - 405.5
-     - 283.21 (slow_cold)
+     - 695.4
+     - 480.96 (slow_cold)
      - met on the schematic
    * - divider_input_mid
      - at least 150 mV
-     - 399
-     - 267.9 (slow)
+     - 668.6
+     - 454.99 (slow_cold)
      - met on the schematic
    * - divider_input_high
      - at least 150 mV
-     - 355.5
-     - 207.16 (slow)
+     - 581.3
+     - 382.85 (slow_cold)
      - met on the schematic
    * - buffer_gain_16g
      - at least 2.5
-     - 4.038
-     - 2.8921 (slow)
+     - 9.209
+     - 5.9884 (slow)
      - met on the schematic
    * - buffer_gain_41g
      - at least 2.5
-     - 2.761
-     - 1.5799 (slow)
-     - missed on the schematic
+     - 5.476
+     - 2.5439 (slow)
+     - met on the schematic
    * - divider_start_18g2
      - at least 128, at most 128 cycles
      - 128
-     - -
-     - not measured
+     - 128 (typ)
+     - met on the schematic
    * - divider_start_36g
      - at least 128, at most 128 cycles
      - 128
-     - -
-     - not measured
+     - 128 (typ)
+     - met on the schematic
    * - divider_idle
      - at most 0 edges
      - 0
-     - -
-     - not measured
+     - 0 (typ)
+     - met on the schematic
    * - test_current
      - at most 30 mA
-     - 22.18
-     - 27.674 (fast)
+     - 23.34
+     - 28.861 (fast)
      - met on the schematic
 
 .. results-end
@@ -508,6 +518,27 @@ the chain gives no edge with no input at a static offset of 0, 50 or 100 mV
 (div_start, four corners, 2026-12-24). The detector's open findings, among
 them a release with no input at power-up, are listed in the sign-off pending
 list.
+
+The least divider-input amplitude from which the chain divides 36 GHz by
+exactly 256 is given below, from a sweep of 60 to 150 mV peak between inp and
+inn (make div_sensitivity, 2026-12-24, on the divider of commit 15471c2). At slow
+120 mV reads 232 cycles. Slow is where the detector trips highest (review of
+the redesigned input detection) and the latches have the least loop gain
+(design failures, entry 41).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - Least amplitude
+     - 100 mV
+     - 150 mV
+     - 80 mV
+     - 80 mV
 
 The chain has three divide-by-2 cells on one parametrised latch, tapered by the
 rate each stage sees, as the table below gives. Every stage holds the same

@@ -153,6 +153,9 @@ costs a second.
      - bcs
      - 2.75 V
 
+make crossings_divider runs only buffer_tran, div and div_start at these
+corners, for a change to the test path, and writes runs/crossings_divider.txt.
+
 7 Results
 =========
 
@@ -197,8 +200,15 @@ gave no value.
 7.2 Chain behind a 300 mV tank
 ------------------------------
 
-The iref that the search reached and the chain's figures from make chain
-(commit ca19f7f, 69.7 CPU minutes) are given below.
+The chain was rerun after the divider's rework, with the four corners of make
+chain started at once (commit 15471c2, 114.6 CPU minutes). At typ, slow_cold
+and fast ngspice had not finished its iref search and final run within the
+30-minute time-out of signoff sim, so those corners gave no value. At slow,
+where the earlier cut gave no div_clk edge, the chain divided by 256, but the
+search stopped at 74.0 uA with the tank at 354.1 mV and 406.6 mV at the
+divider, outside the 290 to 310 mV window.
+
+At commit ca19f7f, before the rework, the search reached the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +244,7 @@ The iref that the search reached and the chain's figures from make chain
      - 256
      - PASS
 
-The corners took 13 to 22 CPU minutes each.
+Those corners took 13 to 22 CPU minutes each.
 
 7.3 Supply order
 ----------------
@@ -428,3 +438,31 @@ signoff does not judge bias_line_drop where the bench prints a drop below
 1 mV, because it takes such a figure for one printed without its prefix. Both
 figures meet 30 mV. The osc_mid bench gave 642 mV at fast_hot_low, 506 mV at
 slow_bcs and 715 mV at fast_wcs, with the divider input at 238 mV or more.
+
+7.6 Divider and buffer at the crossing corners
+----------------------------------------------
+
+make crossings_divider (commit 15471c2, after the divider's rework) gave the
+rows below. The divider still fails at both 125 C corners with bcs resistors,
+where the latch swing is smallest, and the buffer's gain at 41 GHz at slow_bcs
+rose from 1.42 to 2.17 with the lighter load but stays below 2.5. At fast_wcs
+div_start stopped in the supply ramp on a timestep too small. Every miss is
+listed in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Met
+     - Missed or no value
+   * - fast_hot_low
+     - buffer_gain_16g (7.56), buffer_gain_41g (4.86), divider_start_18g2,
+       divider_idle
+     - divider_ratio (no value), divider_start_36g (4 cycles)
+   * - slow_bcs
+     - buffer_gain_16g (4.79)
+     - buffer_gain_41g (2.17), divider_ratio, divider_start_18g2,
+       divider_start_36g, divider_idle (no value)
+   * - fast_wcs
+     - divider_ratio (256), buffer_gain_16g (15.5), buffer_gain_41g (10.7)
+     - divider_start_18g2, divider_start_36g, divider_idle (no value)

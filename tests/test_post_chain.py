@@ -6,20 +6,12 @@ import numpy as np
 import pytest
 
 from sibro.measure import MeasureError
+from sibro.rawfile import Raw
 from sibro.post.chain import STAGES, release_cycles
 
 VDD = 1.2
 STEP = 0.5e-12
 FIN = 36e9
-
-
-class Raw:
-    def __init__(self, t, vectors):
-        self.scale = t
-        self.vectors = vectors
-
-    def __getitem__(self, name):
-        return self.vectors[name]
 
 
 def run(release, start, toggle, fin=FIN):
@@ -37,7 +29,7 @@ def run(release, start, toggle, fin=FIN):
     # stage 1 rests at its reset level, then toggles on rising input crossings
     phase = np.where(t >= toggle, np.floor((t - toggle) * fin) % 2, -1)
     vectors["v(xdiv.s1p)"] = np.where(phase < 0, -0.1, np.where(phase == 0, 0.1, -0.1))
-    return Raw(t, vectors)
+    return Raw("test", "transient", ["time", *vectors], {"time": t, **vectors})
 
 
 def test_counts_from_the_late_input():

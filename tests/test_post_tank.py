@@ -6,19 +6,11 @@ import numpy as np
 import pytest
 
 from sibro.measure import MeasureError
+from sibro.rawfile import Raw
 from sibro.post import tank
 
 VDD = 1.2
 STEP = 0.5e-12
-
-
-class Raw:
-    def __init__(self, t, vectors):
-        self.scale = t
-        self.vectors = vectors
-
-    def __getitem__(self, name):
-        return self.vectors[name]
 
 
 def tuning_run(f_top=24.9e9, f_bottom=23.1e9, swing=0.6, decay=None, coarse_lag=0.0):
@@ -32,7 +24,7 @@ def tuning_run(f_top=24.9e9, f_bottom=23.1e9, swing=0.6, decay=None, coarse_lag=
     vectors = {"v(xdut.p1)": VDD + difference / 2, "v(xdut.p4)": VDD + difference / 2,
                "v(xdut.p2)": VDD - difference / 2, "v(xdut.p3)": VDD - difference / 2}
     vectors["v(xdut.xvco.coarse1)"] = np.where(t < retune, VDD - 0.1, 0.1 + coarse_lag)
-    return Raw(t, vectors)
+    return Raw("test", "transient", ["time", *vectors], {"time": t, **vectors})
 
 
 @pytest.fixture

@@ -39,24 +39,45 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From signoff run signoff/sibro.toml in .ci/run on a clean clone of commit d247b2c, 2026-12-23, on the schematic netlists. Worst is over every corner and sample that the row is judged at.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 15471c2, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at.
 
 | Row | Limit | typ | Worst (where) | Status |
 |---|---|---|---|---|
-| low_band_bottom | at most 18.2 GHz | 17.83 | 17.862 (fast) | met on the schematic |
-| low_band_top | at least 18.8 GHz | 19.34 | 19.055 (slow) | met on the schematic |
-| mid_band_bottom | at most 23.5 GHz | 23.07 | 23.169 (fast) | met on the schematic |
-| mid_band_top | at least 24.3 GHz | 25.02 | 24.591 (slow) | met on the schematic |
-| high_band_bottom | at most 34.3 GHz | 33.25 | 33.487 (fast) | met on the schematic |
-| high_band_top | at least 35.2 GHz | 36.07 | 35.397 (slow) | met on the schematic |
-| startup_low | at least 300 mV | 601.9 | 473 (slow_cold) | met on the schematic |
-| startup_mid | at least 300 mV | 604.6 | 476.74 (slow_cold) | met on the schematic |
-| startup_high | at least 300 mV | 532.1 | 411.5 (slow_cold) | met on the schematic |
-| core_current | at most 10 mA | 6.733 | 6.7334 (typ) | met on the schematic |
-| divider_ratio | at least 256, at most 256 cycles | 256 | - | not measured |
+| low_band_bottom | at most 18.2 GHz | 17.91 | 17.992 (fast) | met on the schematic |
+| low_band_top | at least 18.8 GHz | 19.3 | 18.992 (slow) | met on the schematic |
+| mid_band_bottom | at most 23.5 GHz | 23.17 | 23.358 (fast) | met on the schematic |
+| mid_band_top | at least 24.3 GHz | 24.91 | 24.464 (slow) | met on the schematic |
+| high_band_bottom | at most 34.3 GHz | 33.69 | 34.001 (fast) | met on the schematic |
+| high_band_top | at least 35.2 GHz | 36.16 | 35.517 (slow) | met on the schematic |
+| mid_band_bottom_stretch | at most 23 GHz | 23.17 | 23.358 (fast) | missed on the schematic (stretch) |
+| mid_band_top_stretch | at least 24.5 GHz | 24.91 | 24.464 (slow) | missed on the schematic (stretch) |
+| startup_low | at least 300 mV | 662.4 | 512.8 (slow_cold) | met on the schematic |
+| startup_mid | at least 300 mV | 681.6 | 530.93 (slow_cold) | met on the schematic |
+| startup_high | at least 300 mV | 692.8 | 506.11 (slow) | met on the schematic |
+| startup_mid_mismatch | at least 300 mV | 681.6 | 653.64 (typ sample 5) | met on the schematic |
+| vce_low | at most 1.6 V | 1.033 | 1.0992 (fast) | met on the schematic |
+| vce_mid | at most 1.6 V | 1.084 | 1.1425 (fast) | met on the schematic |
+| vce_high | at most 1.6 V | 1.164 | 1.2498 (fast) | met on the schematic |
+| core_current | at most 10 mA | 8.046 | 8.0464 (typ) | met on the schematic |
+| divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | met on the schematic |
+| divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | met on the schematic |
+| phase_noise | at most -92 dBc/Hz | - | - | not measured |
+| phase_noise_stretch | at most -98 dBc/Hz | - | - | not measured (stretch) |
+| model_agreement | at most 2 % | - | - | not measured |
 | function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
-| function | at least 1, at most 1 edges | 1 | 0 (slow) | missed on the schematic |
-| test_current | at most 30 mA | 22.18 | 27.674 (fast) | met on the schematic |
+| function | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
+| counter_low | at most 1 counts | - | - | not measured |
+| counter_mid | at most 1 counts | - | - | not measured |
+| counter_high | at most 1 counts | - | - | not measured |
+| logic_bench | at most 0 failures | - | - | not measured |
+| logic_reset | at most 0 outputs | - | - | not measured |
+| flow_route | at most 0 violations | - | - | not measured |
+| flow_derate | at least 5 % | - | - | not measured |
+| flow_setup_slow | at least 0 ns | - | - | not measured |
+| flow_hold_slow | at least 0 ns | - | - | not measured |
+| flow_setup_fast | at least 0 ns | - | - | not measured |
+| flow_hold_fast | at least 0 ns | - | - | not measured |
+| cores_startup_mid | at least 300 mV | 687.6 | 545.52 (slow_cold) | met |
 
 <!-- results-end -->
 
@@ -67,6 +88,14 @@ two sign-off runs, and the README's holds every locked row. The
 datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
 the run that made it. Rows that are not met yet, and parts that are
 not built yet, are listed in signoff/pending.
+
+The clean-clone `.ci/run` of commit 15471c2, with an empty HOME on 8 cores,
+took 21.5 minutes and 123.4 CPU minutes (the user time of `time .ci/run`), and
+ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro. Summed over its
+runs, the whole-circuit bench takes the largest share, about 27 minutes of run
+time at its four corners, then the mid-band oscillator with its ten mismatch
+samples, about 21 minutes. The target
+of 110 CPU minutes is not met yet, and signoff/pending lists it.
 
 ## Use
 
@@ -96,11 +125,12 @@ varactor finger in RF mode. `make picture` renders doc/layout_cores.png.
 Runs too long for CI are make targets that write their records to runs/:
 
 ```
-make div_range      # divider ratio at 16 and 41 GHz, four corners
-make chain          # ratio behind a 300 mV high-band tank, four corners
-make supply_order   # each supply first by 1 us, tst toggled, four corners
-make band_change    # band code stepped through sibro_ctrl, typ and slow_cold
-make crossings      # each block's shortest bench at the crossing corners
+make div_range          # divider ratio at 16 and 41 GHz, four corners
+make chain              # ratio behind a 300 mV high-band tank, four corners
+make supply_order       # each supply first by 1 us, tst toggled, four corners
+make band_change        # band code stepped through sibro_ctrl, typ and slow_cold
+make crossings          # each block's shortest bench at the crossing corners
+make crossings_divider  # the buffer and divider benches alone at those corners
 ```
 
 Each calls `signoff sim` once a corner with `-j 1` (`make JOBS=2 ...` to
