@@ -89,13 +89,15 @@ datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
 the run that made it. Rows that are not met yet, and parts that are
 not built yet, are listed in signoff/pending.
 
-The clean-clone `.ci/run` of commit 15471c2, with an empty HOME on 8 cores,
-took 21.5 minutes and 123.4 CPU minutes (the user time of `time .ci/run`), and
-ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro. Summed over its
-runs, the whole-circuit bench takes the largest share, about 27 minutes of run
-time at its four corners, then the mid-band oscillator with its ten mismatch
-samples, about 21 minutes. The target
-of 110 CPU minutes is not met yet, and signoff/pending lists it.
+The clean-clone `.ci/run` of commit 3202279, with an empty HOME on 8 cores,
+took 22.6 minutes and 131.0 CPU minutes (the user time of `time .ci/run`). It
+ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro, with the same
+tables as the run of commit 15471c2 above, whose circuit and benches are the
+same and which took 21.5 minutes and 123.4 CPU minutes. Summed over its runs,
+the whole-circuit bench takes the largest share, about 27 minutes of run time
+at its four corners, then the mid-band oscillator with its ten mismatch
+samples, about 21 minutes. The target of 110 CPU minutes is not met yet, and
+signoff/pending lists it.
 
 ## Use
 
