@@ -53,8 +53,8 @@ xlp    lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 .control
 set num_threads=1
 * Gear at a reltol of 1e-3 and steps of up to 2 ps gave the same ratio and
-* current as 1e-4 and 1 ps at every corner, mismatch samples at typ included,
-* in 63% of the CPU time at typ.
+* current as 1e-4 and 1 ps at every corner, mismatch samples at typ included.
+* At typ, 2 ps steps took 63% of the CPU time of 1 ps steps.
 option method=gear reltol=1e-3
 save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn) i(vt)
 + v(xdiv.s1p) v(xdiv.s1n) v(xdiv.s2p) v(xdiv.s2n) v(xdiv.s3p) v(xdiv.s3n)

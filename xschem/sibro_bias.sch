@@ -617,7 +617,7 @@ N 120 1930 120 1950 {lab=vss}
 C {lab_pin.sym} 120 1950 0 0 {name=l153 sig_type=std_logic lab=vss}
 N 120 1900 140 1900 {lab=vss}
 C {lab_pin.sym} 140 1900 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {9/8 of the reference diode: 100 uA at the lower drain voltage under the cascode} 150 1880 0 0 0.2 0.2 {}
+T {9/8 of the reference diode, for the lower drain voltage under the cascode: 104 uA at slow, 111 uA at typ, 123 uA at fast} 150 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1900 0 0 {name=M61
 l=0.45u
 w=20u
