@@ -510,9 +510,13 @@ input detector sees the divider input running. The detector compares the
 collector currents of two npn on the input with those of a matched pair on the
 input's mean, so a static differential offset does not release the stage
 without mismatch. Its trip amplitude rises with temperature, from 62 to 69 mV
-peak at -40 C through 77 to 83 mV at 27 C to 101 to 116 mV at 125 C, and it
-releases stage 1 0.77 to 3.15 ns after a 150 mV input starts (review of the
-redesigned input detection). Once released, the chain's first div_clk edge
+peak at -40 C through 77 to 83 mV at 27 C to 101 to 116 mV at 125 C (review of
+the redesigned input detection). The release is latched until the next reset,
+and it cannot be set until an arm timer has run for 3.0 to 4.1 ns with tst,
+vtest and the bias all up, so the detector's settling after power-up or a late
+tst releases nothing. Stage 1 first toggles 13.7 to 32.6 cycles of 18.2 GHz
+after the reset release and a 150 mV input (div_start, typ, slow and fast).
+Once released, the chain's first div_clk edge
 follows 128 input cycles after stage 1's first toggle at 18.2 and 36 GHz, and
 the chain gives no edge with no input at a static offset of 0, 50 or 100 mV
 (div_start, four corners, 2026-12-24). The detector's open findings, among

@@ -277,9 +277,14 @@ corners were not run.
        With tst rising after rst is released, outp - outn changes sign 7 to
        61 times, and 68 to 79 times with vdd 5 ns ahead of vtest.
      - serious
-     - Hold the detector off until several ns after run, tst and vtest are
-       all up, and let g default low while the comparator is under-biased.
-     - Pending (detector_power_up).
+     - An arm timer, 37 fF charged by a 10 uA mirror of ibias and emptied
+       while tst is low, gates a release latch in the vdd domain. The mean
+       filter's caps return to vtest, the filter is 5 kohm, and a 200 kohm
+       resistor takes g low while the comparator is under-biased.
+     - Detector runs of the input section at typ with no input (power-up,
+       tst at 5 ns, vtest 5 ns after vdd) give no release. div_start's idle
+       cases at four corners. No bench of the late orders yet, pending
+       (detector_power_up).
    * - 23
      - div_start's release cases do not test the detector at 125 C
      - At slow and slow_cold rel1 rises before the late input starts, and
@@ -287,23 +292,26 @@ corners were not run.
      - moderate
      - Start the input at least 3 ns after the release and require rel1 to
        stay low until then.
-     - Pending (div_start_release_timing).
+     - Not built, pending (div_start_release_timing).
    * - 24
      - Release takes 12 to 129 input cycles
      - From a 150 mV step, rel1 rises after 0.77 ns (fast, 16 GHz) to
        3.15 ns (slow, 41 GHz). The rectifier settles within 0.25 ns and the
        comparator's o1 slews at about 0.4 V/ns.
      - serious
-     - Clamp o1, raise the comparator current or shrink xmc5, and set the
-       second stage's trip near the rest level of o1.
-     - Pending (detector_release).
+     - A 32 kohm resistor from o1 to pa limits the first stage's swing, and
+       the pair went to 10 um. The release is latched, so g only has to cross
+       the thick-oxide inverter once.
+     - div_start release_cycles, pending (detector_release).
    * - 25
      - Threshold near 150 mV at 125 C
      - The trip amplitude is 62 to 69 mV at -40 C, 77 to 83 mV at typ and
        101 to 116 mV at slow. At slow and 41 GHz a 150 mV input gives -42 mV
        at the comparator against +61 mV at rest.
      - serious
-     - A lower trip ratio, checked with finding 26.
+     - A lower trip ratio, checked with finding 26. A ratio of 1.3 fired
+       the detector with no input during settling at typ and slow, so it
+       stays at 1.5.
      - Pending (detector_threshold_hot).
    * - 26
      - Mismatch can fire the detector at rest or keep it off at 150 mV
@@ -317,23 +325,27 @@ corners were not run.
      - Hold followers past the npn13G2 Vce limit
      - xqy and xqy1 carry 2.5 to 2.9 V once the hold lines fall.
      - serious
-     - Drive the hold lines from a thick-oxide nMOS follower.
-     - supply_order, pending (hold_follower_vce).
+     - A thick-oxide nMOS follower sits 0.95 to 1.03 V below vtest, under
+       the clock highs (design failures, entry 45). The npn13G2 diode stays
+       biased at 25 uA, and a thick-oxide pMOS passes its level to the line.
+     - supply_order, not rerun, pending (hold_follower_vce).
    * - 28
      - Thin-oxide replica drain above the core supply
      - The drain of xmnt settles at 1.38 to 1.65 V and peaks at 2.18 V with
        vtest after vdd.
      - moderate
-     - A thick-oxide cascode on xmnt.
-     - Pending (bias_replica_overstress).
+     - A thick-oxide cascode xmct on xmnt, its gate two thick-oxide Vgs
+       above ground.
+     - Detector runs at typ (drain at 0.76 V). supply_order not rerun,
+       pending (bias_replica_overstress).
    * - 29
      - No hysteresis in the release
      - At slow g takes about 1.1 ns from 0.3 to 2 V. Noise near the
        threshold could re-hold stage 1 inside a count gate.
      - moderate
-     - Positive feedback from det onto the replica load, or a release held
-       until rst.
-     - Pending (detector_hysteresis).
+     - An SR latch of kit CMOS in the vdd domain, set by det once armed and
+       cleared while run is low, drives rel1.
+     - div and div_start at four corners.
    * - 30
      - Stale latch netlist in the build
      - The divide-by-2 netlist did not follow an edit of the latch, so the

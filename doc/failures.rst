@@ -466,3 +466,37 @@ bias block with a pMOS diode load).
 With xtrtol at 7 the typical whole-circuit run stopped at 12.9 ns on a
 timestep too small in a core npn13G2. An xtrtol of 5 and a reltol of 5e-4
 both ran through. The bench now sets xtrtol to 5, which took fewer steps.
+
+44 Input detector fired with no input after its bias came up
+============================================================
+
+With no input the detector's output g stayed high for 3.7 to 5.2 ns after the
+supplies ramped, and for about 2.8 ns after a late tst, and stage 1 was
+released (detector runs of the input section, typ). While tst was low the
+comparator ran on the 1 uA of xrk and its gain stage held g high. Once the
+bias came up, pk fell by 0.75 V, and the replica's base charge pulled mp and
+mn down through their filter resistors. Their caps, returned to vss, were also
+charged by the ramp. cd - cr took 3 to 4 ns to settle to its rest level. The
+filter caps now return to vtest, the filter resistors are 5 kohm, a 200 kohm
+resistor takes g low while the comparator is under-biased, and an arm timer
+keeps the release latch from being set until 3.0 to 4.1 ns after the bias
+comes up.
+
+45 Thick-oxide nMOS follower cannot drive the hold lines
+========================================================
+
+A thick-oxide nMOS follower with its gate on vtest would replace the npn13G2
+hold followers, whose Vce reached 2.9 V once the lines fell. At 25 uA its
+source sits 0.95 to 1.03 V below vtest, while the clock followers of the stages
+peak 0.78 to 0.92 V below vtest, so the held level would fall below the clock
+high (DC runs, four corners). The npn13G2 diode now stays biased at its
+low-density Vbe below vtest, and a thick-oxide pMOS passes that level to the
+line, so the npn sees only its Vbe.
+
+46 Comparator pair in triode with a narrow mirror
+=================================================
+
+A first faster comparator used 4 um pMOS mirror devices. They took 1.15 V of
+Vsg at 50 uA, which left the nMOS pair 0.16 V of Vds, and the first stage's
+gain fell to about 1.5 (detector runs, typ). The mirror is back at 16 um in two
+fingers and the pair went to 10 um.

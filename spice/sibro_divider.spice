@@ -21,9 +21,16 @@ xrk    ibias vss vss rhigh w=0.5e-6 l=500e-6 m=1 b=0                  $ 1.4 Mohm
 * it with more than 1 pF and a plain diode takes tens of ns to charge it. The
 * followers are thick-oxide MOS, since they stand across most of vtest.
 xmpt   dt ibias vtest vtest sg13_hv_pmos w=5u l=0.45u ng=1            $ 50 uA tail reference
-xmnt   dt nbias vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ same geometry as the tail unit
+xmct   dt gc dtc vss sg13_hv_nmos w=10u l=0.45u ng=2                  $ cascode, holds dtc below vdd
+xmnt   dtc nbias vss vss sg13_lv_nmos w=4u l=0.13u ng=1               $ same geometry as the tail unit
 xmft   vtest dt nbias vss sg13_hv_nmos w=10u l=0.45u ng=2
 xmst   nbias nbias vss vss sg13_lv_nmos w=16u l=0.13u ng=4            $ 200 uA follower load, 1 ns settling
+
+* The cascode gate sits two thick-oxide Vgs above ground, not on vtest, so
+* the thin-oxide drain stays near 0.8 V while nbias is still low.
+xmpc   gc ibias vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1            $ 10 uA
+xmg1   gc gc gm vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmg2   gm gm vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 xmpf   df ibias vtest vtest sg13_hv_pmos w=5u l=0.45u ng=1            $ 50 uA follower reference
 xmnf   df nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1
@@ -54,23 +61,78 @@ xcd    rund vss cap_cmim w=4e-6 l=4e-6                                $ 24 fF, 0
 xid1   run1b rund vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xid2   run1b rund vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* release of stage 1: rel1 = run delayed and input present
-xid3   rel1 run1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xid5   rel1 detn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xid4   nr1 run1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2               $ series pair, twice the inverter's width
-xid6   rel1 detn nr1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* ----------------------------------------------------------------------------
+* Arm timer
+* ----------------------------------------------------------------------------
 
-* hold lines, one low-density Vbe below vtest and so just above every clock high
+* The detector settles for a few ns after its bias, vtest or tst comes up,
+* and can fire with no input meanwhile. The timer is charged by a mirror of
+* ibias, so it runs only while vtest and the bias are both on, and it is
+* emptied while tst is low. tstl is made on vtest, because tstn is lost
+* along with vdd.
+xmtl   tstl ibias vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1          $ 10 uA
+xmtd   tstl tst vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmpa   arm ibias vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1           $ 10 uA
+xmda   arm tstl vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xca    arm vss cap_cmim w=5e-6 l=5e-6                                 $ 37 fF
+
+* into the vdd domain, thick oxide because arm reaches vtest
+xman   armb arm vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmap   armb arm vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xia1   armed armb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xia2   armed armb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Release latch
+* ----------------------------------------------------------------------------
+
+* set = det and armed and run
+xsp1   setn det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsp2   setn armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsp3   setn run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsn1   setn det ns1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsn2   ns1 armed ns2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsn3   ns2 run vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* q = not (setn and qb), qb = not (q and run), cleared while run is low
+xlp1   q setn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp2   q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln1   q setn nl1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln2   nl1 qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlp3   qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp4   qb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln3   qb q nl2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln4   nl2 run vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* rel1 = run delayed and latched
+xid3   rel1 run1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xid5   rel1 qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xid4   nr1 run1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2               $ series pair, twice the inverter's width
+xid6   rel1 qb nr1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* ----------------------------------------------------------------------------
+* Hold lines
+* ----------------------------------------------------------------------------
+
+* The held level is one low-density Vbe below vtest, just above every clock
+* high, set by an npn diode that stays biased. A thick-oxide pMOS passes it to
+* the line, so no npn is left across vtest once the line falls.
 xry    vtest hold0 vss rppd w=0.5e-6 l=38e-6 m=1 b=0                  $ 20 kohm pull-up
-xqy    vtest hold0 hold vss npn13G2 Nx=10                             $ low density, 0.1 V above the clock followers
-xmy    hold nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1             $ 25 uA keeps the follower on
 xmsw   hold0 run vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmhp   holdg hold0 vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1
+xmhn   holdg hold0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xqy    vtest vtest holdr vss npn13G2 Nx=10                            $ low density, 0.1 V above the clock followers
+xmy    holdr nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1            $ 25 uA keeps the diode on
+xmpy   hold holdg holdr vtest sg13_hv_pmos w=10u l=0.45u ng=2
 xmpl   hold run vss vss sg13_hv_nmos w=10u l=0.45u ng=2               $ 0.5 mA, 0.2 ns release of stages 2 to 8
 
 xry1   vtest hold01 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-xqy1   vtest hold01 hold1 vss npn13G2 Nx=10
-xmy1   hold1 nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmsw1  hold01 rel1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmhp1  holdg1 hold01 vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1
+xmhn1  holdg1 hold01 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xqy1   vtest vtest holdr1 vss npn13G2 Nx=10
+xmy1   holdr1 nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmpy1  hold1 holdg1 holdr1 vtest sg13_hv_pmos w=10u l=0.45u ng=2
 xmpl1  hold1 rel1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * ----------------------------------------------------------------------------
@@ -84,10 +146,14 @@ xmpl1  hold1 rel1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 * amplitude moves their ratio, by I0(A/VT).
 
 * input mean for the replica pair
-xrmp   inp mp vss rppd w=0.5e-6 l=19e-6 m=1 b=0                       $ 10 kohm
-xrmn   inn mn vss rppd w=0.5e-6 l=19e-6 m=1 b=0
-xcmp   mp vss cap_cmim w=4e-6 l=4e-6                                  $ 24 fF, 0.25 ns: 4 percent of 16 GHz left
-xcmn   mn vss cap_cmim w=4e-6 l=4e-6
+* The caps return to vtest, as the input does, so the supply ramp leaves
+* them charged. The filter is kept fast because the replica's base charge
+* drags mp and mn while pk falls after power-up, and they must settle to
+* about 1 mV before the arm timer ends.
+xrmp   inp mp vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0                      $ 5 kohm
+xrmn   inn mn vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0
+xcmp   vtest mp cap_cmim w=4e-6 l=4e-6                                $ 24 fF, 0.12 ns: 8 percent of 16 GHz left
+xcmn   vtest mn cap_cmim w=4e-6 l=4e-6
 
 * rectifier pair and replica pair
 xqd1   cd inp pk vss npn13G2 Nx=1
@@ -105,22 +171,25 @@ xrd1   vtest cd vss rppd w=0.5e-6 l=13.3e-6 m=1 b=0                   $ 7 kohm, 
 xrr1   vtest cr vss rppd w=0.5e-6 l=20e-6 m=1 b=0                     $ 10.5 kohm
 
 * comparator: nMOS pair into a pMOS mirror, then a pMOS gain stage
-xmc1   pa cd cs vss sg13_hv_nmos w=5u l=0.45u ng=1
-xmc2   o1 cr cs vss sg13_hv_nmos w=5u l=0.45u ng=1
+xmc1   pa cd cs vss sg13_hv_nmos w=10u l=0.45u ng=1
+xmc2   o1 cr cs vss sg13_hv_nmos w=10u l=0.45u ng=1
 xmcs   cs nbiasf vss vss sg13_hv_nmos w=8u l=0.45u ng=2               $ 100 uA
-xmc3   pa pa vtest vtest sg13_hv_pmos w=16u l=0.45u ng=2
+xmc3   pa pa vtest vtest sg13_hv_pmos w=16u l=0.45u ng=2              $ wide, so the pair stays out of triode
 xmc4   o1 pa vtest vtest sg13_hv_pmos w=16u l=0.45u ng=2
-xmc5   g o1 vtest vtest sg13_hv_pmos w=8u l=0.45u ng=1                $ 25 uA at balance
-xmc6   g nbiasf vss vss sg13_hv_nmos w=4u l=0.45u ng=1                $ 50 uA holds g low at balance
+* The resistor holds o1 within about 0.45 V of pa, so o1 has little to slew
+* before the gain stage trips.
+xrc    o1 pa vss rppd w=0.5e-6 l=60e-6 m=1 b=0                        $ 32 kohm
 
-* into the vdd domain, thick oxide because g reaches vtest, then two
-* inverters square the edge so that stage 1 leaves its reset at once
-xmdn   detb g vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmdp   detb g vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+* The resistor takes g low while the comparator's bias is still low.
+xmc5   g o1 vtest vtest sg13_hv_pmos w=8u l=0.45u ng=1                $ 25 uA at o1 = pa
+xmc6   g nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1                $ 25 uA
+xrg    g vss vss rhigh w=0.5e-6 l=72e-6 m=1 b=0                       $ 200 kohm
+
+* into the vdd domain, thick oxide because g reaches vtest
+xmdn   detb g vss vss sg13_hv_nmos w=4u l=0.45u ng=1                 $ trips near 0.6 V at slow
+xmdp   detb g vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xis1   det detb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xis2   det detb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xis3   detn det vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xis4   detn det vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Stage 1
