@@ -515,7 +515,7 @@ the redesigned input detection). The release is latched until the next reset,
 and it cannot be set until an arm timer has run for 3.0 to 4.1 ns with tst,
 vtest and the bias all up, so the detector's settling after power-up or a late
 tst releases nothing. Stage 1 first toggles 13.7 to 32.6 cycles of 18.2 GHz
-after the reset release and a 150 mV input (div_start, typ, slow and fast).
+after the reset release and a 150 mV input (div_start, four corners).
 Once released, the chain's first div_clk edge
 follows 128 input cycles after stage 1's first toggle at 18.2 and 36 GHz, and
 the chain gives no edge with no input at a static offset of 0, 50 or 100 mV
