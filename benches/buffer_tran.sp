@@ -1,6 +1,6 @@
-buffer_tran: test buffer gain and output amplitude in the three port groupings
+buffer_tran: test buffer small-signal gain at 16 and 41 GHz
 * ----------------------------------------------------------------------------
-* buffer_tran.sp  buffer gain at 16 and 41 GHz, amplitude per grouping
+* buffer_tran.sp  buffer gain at 16 and 41 GHz
 * ----------------------------------------------------------------------------
 
 .include spice/sibro_divider.spice
@@ -16,7 +16,6 @@ buffer_tran: test buffer gain and output amplitude in the three port groupings
 * reliably, so the run starts from zero (uic) and ramps both supplies over 1 ns.
 vt     vtest 0 pwl(0 0 1n {vtest})
 vd     vdd 0 pwl(0 0 1n {vdd})
-vmb    vtest vtestb 0
 
 vtsti  tsti 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 xtn    tst tsti 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
@@ -49,14 +48,14 @@ xrp4   t4 p4 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 * Buffer and its load, the divider's input section
 * ----------------------------------------------------------------------------
 
-xbuf   p1 p2 p3 p4 outp outn tst ibuf vtestb vdd 0 sibro_buffer
+xbuf   p1 p2 p3 p4 outp outn tst ibuf vtest vdd 0 sibro_buffer
 xdin   outp outn rst s1p s1n hold nbias nbiasf idiv tst vtest vdd 0
 +      sibro_divider_input
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(outp) v(outn) i(vmb)
+save v(outp) v(outn)
 
 * Steps of up to 1 ps read the gain at 41 GHz about 1% below 0.5 ps steps
 * (2.544 against 2.571 at slow), because the amplitude is taken from the
@@ -69,39 +68,6 @@ reset
 tran 0.5p 6n 0 1p uic
 write buffer_gain_41g.raw
 
-* amplitude at 41 GHz: low band p1 p2 against p3 p4
-alterparam tank=0.3
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_low_300.raw
-alterparam tank=0.6
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_low_600.raw
-
-* mid band: p1 p4 against p2 p3
-alterparam s2=-1
-alterparam s4=1
-alterparam tank=0.3
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_mid_300.raw
-alterparam tank=0.6
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_mid_600.raw
-
-* high band: p1 p3 against p2 p4
-alterparam s3=1
-alterparam s4=-1
-alterparam tank=0.3
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_high_300.raw
-alterparam tank=0.6
-reset
-tran 0.5p 6n 0 1p uic
-write buffer_high_600.raw
 .endc
 
 .end

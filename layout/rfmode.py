@@ -50,8 +50,21 @@ def subcircuits(path):
     return found
 
 
+JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$", re.I)
+
+
+def number(text):
+    """A SPICE value with its scale suffix, as a float."""
+    found = VALUE.match(text.strip())
+    if not found:
+        raise NetlistError(f"'{text}' is not a number")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
 def count(text):
-    return int(round(float(text)))
+    return int(round(number(text)))
 
 
 # ---------------------------------------------------------------------------
@@ -128,9 +141,12 @@ def rf_netlist(extracted_path, wanted, top):
                            f"schematic; gate {gate} on {control}: {found[gate, control]} against "
                            f"{wanted[gate, control]}")
 
-    # Parallel MOS fingers with equal nets and geometry become one instance
-    # with m. Every npn13G2 keeps its own card, so probes still find it.
-    merged, order = defaultdict(int), {}
+    # Parallel MOS fingers with equal nets, width and length become one
+    # instance with m. Their junction areas and perimeters differ from finger
+    # to finger (edge fingers, shared diffusion), so each unit takes their mean,
+    # which keeps the sums. Every npn13G2 keeps its own card, so probes still
+    # find it.
+    merged, junctions, order = defaultdict(int), defaultdict(lambda: defaultdict(float)), {}
     kept = []
     for name, nodes, model, values in devices:
         if not MOS.match(model):
@@ -138,19 +154,24 @@ def rf_netlist(extracted_path, wanted, top):
             continue
         # drain and source are interchangeable, so put them in one order
         drain, gate, source, bulk = nodes
-        if (source, values.get("as"), values.get("ps")) < (drain, values.get("ad"), values.get("pd")):
+        if source < drain:
             nodes = [source, gate, drain, bulk]
             values = dict(values)
             for one, other in (("ad", "as"), ("pd", "ps")):
                 values[one], values[other] = values.get(other), values.get(one)
             values = {k: v for k, v in values.items() if v is not None}
-        shape = tuple(sorted((k, v) for k, v in values.items() if k != "m"))
+        m = count(values.get("m", "1"))
+        shape = tuple(sorted((k, v) for k, v in values.items() if k not in JUNCTION and k != "m"))
         key = (model, tuple(nodes), shape)
-        merged[key] += count(values.get("m", "1"))
+        merged[key] += m
+        for junction in JUNCTION:
+            if junction in values:
+                junctions[key][junction] += m * number(values[junction])
         order.setdefault(key, name)
     for key, m in merged.items():
         model, nodes, shape = key
-        words = [order[key], *nodes, model, *(f"{k}={v}" for k, v in shape)]
+        means = [f"{k}={v / m:.6g}" for k, v in sorted(junctions[key].items())]
+        words = [order[key], *nodes, model, *(f"{k}={v}" for k, v in shape), *means]
         kept.append(" ".join(words + ([f"m={m}"] if m > 1 else [])))
 
     text = [f"* {top}, extracted by Magic through signoff, varactors in RF mode, parallel fingers merged",

@@ -57,3 +57,22 @@ def test_finger_on_wrong_port_fails(tmp_path):
     with pytest.raises(rfmode.NetlistError):
         wanted = rfmode.wanted_fingers(cores, varactor, "top")
         rfmode.rf_netlist(extracted, wanted, "top")
+
+
+def test_merged_fingers_keep_junction_sums(tmp_path):
+    extracted, cores, varactor = write(tmp_path, ["p1", "p1", "p2", "p2"])
+    text = pathlib.Path(extracted).read_text().replace("X1 c0 p1 c0 vss sg13_lv_nmos ad=0.19p",
+                                                       "X1 c0 p1 c0 vss sg13_lv_nmos ad=0.57p")
+    pathlib.Path(extracted).write_text(text)
+    wanted = rfmode.wanted_fingers(cores, varactor, "top")
+    netlist = rfmode.rf_netlist(extracted, wanted, "top")[0]
+    p1 = [line for line in netlist.splitlines() if " p1 " in line and "sg13_lv_nmos" in line]
+    assert len(p1) == 1
+    assert "ad=3.8e-13" in p1[0] and "m=2" in p1[0]
+
+
+def test_garbled_value_fails():
+    assert rfmode.number("2.38u") == pytest.approx(2.38e-6)
+    assert rfmode.number("1meg") == pytest.approx(1e6)
+    with pytest.raises(rfmode.NetlistError):
+        rfmode.number("0.38q")

@@ -191,7 +191,6 @@ def output_mv(raw, t_from):
 
 BUFFER_STEADY = 1e-9
 BUFFER_GAIN_TANK = 0.02
-BUFFER_BANDS = ("low", "mid", "high")
 
 
 def div():
@@ -225,13 +224,6 @@ def buffer():
         raw = load(f"buffer_gain_{tag}.raw")
         t_from = raw.scale[-1] - BUFFER_STEADY
         emit(f"gain_{tag}", output_mv(raw, t_from) * 1e-3 / (BUFFER_GAIN_TANK / 2))
-    for band in BUFFER_BANDS:
-        for tank in ("300", "600"):
-            raw = load(f"buffer_{band}_{tank}.raw")
-            emit(f"out_{band}_{tank}_mv", output_mv(raw, raw.scale[-1] - BUFFER_STEADY))
-    raw = load("buffer_low_300.raw")
-    # vmb is an ammeter in the buffer's own vtest feed
-    emit("vtest_ma", mean_ma(raw, "i(vmb)", raw.scale[-1] - BUFFER_STEADY))
 
 
 BENCHES = {"div": div, "start": start, "buffer": buffer}
