@@ -81,10 +81,12 @@ xlp     lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 * Each search run holds the chain in reset and reads the tank between 9 and
 * 11 ns. The first step scales iref by the amplitude, the later ones are
 * secant steps, each kept within 40% of the last iref. The final run
-* releases the chain at 12 ns and ends about 480 tank cycles later.
+* releases the chain at 12 ns and ends about 480 tank cycles later. Gear at
+* a reltol of 1e-3, as in the oscillator benches, because at 1e-4 three
+* search runs and the final run did not finish in 30 minutes.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(p1) v(p2) v(p3) v(p4) v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s1p) v(xdiv.s1n) v(xdiv.s2p) v(xdiv.s2n) v(xdiv.s3p) v(xdiv.s3n)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
@@ -95,7 +97,7 @@ let iref_now = 100e-6
 let iref_old = 0
 let amp_old  = 0
 let step     = 0
-while step < 3
+while step < 4
   alterparam iref_set = $&iref_now
   reset
   tran 1p 11n 0 1p
