@@ -119,8 +119,8 @@ clean:
 # Recorded runs outside CI
 # ---------------------------------------------------------------------------
 
-# Each target calls signoff sim once a corner and writes runs/TARGET.txt
-# from what the calls left in build/runs/TARGET.
+# Each target calls signoff sim once a corner, the corners side by side, and
+# writes runs/TARGET.txt from what the calls left in build/runs/TARGET.
 RUNS             = runs/sibro_runs.toml
 CROSSINGS        = crossings/sibro_crossings.toml
 JOBS            ?= 1
@@ -139,9 +139,9 @@ define record
 	  echo "$(1) at $$corner"; \
 	  /usr/bin/time -f "%e %U %S %x" -o build/runs/$(1)/$$corner.time \
 	    signoff sim $(2) $(3) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/runs/$(1)/$$corner > build/runs/$(1)/$$corner.log 2>&1; \
-	  grep -v "^Not a sign-off" build/runs/$(1)/$$corner.log || true; \
-	done
+	    --out build/runs/$(1)/$$corner > build/runs/$(1)/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(4); do grep -v "^Not a sign-off" build/runs/$(1)/$$corner.log || true; done
 	python3 -m sibro.record $(1) "signoff sim $(2) $(3) --corner CORNER --samples 0 -j $(JOBS)" \
 	  build/runs/$(1) $(4)
 endef

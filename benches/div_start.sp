@@ -5,7 +5,10 @@ div_start: first divided edge after the reset, release delay, and rest with no i
 
 .include spice/sibro_divider.spice
 
-.param fin=18.2g amp=0.15 off=0 t0=4.8n trel={t0+5/fin}
+* The reset is released at 1.5 ns, right after the supply ramp and before the
+* input detector has settled, and the input starts 3.3 ns later, so stage 1
+* must stay held through both. tvt and ttst delay vtest and tst.
+.param fin=18.2g amp=0.15 off=0 t0=4.8n trel=1.5n tvt=0 ttst=1n
 
 * ----------------------------------------------------------------------------
 * Supplies and control
@@ -13,11 +16,11 @@ div_start: first divided edge after the reset, release delay, and rest with no i
 
 * The held chain has no operating point that ngspice finds reliably, so the
 * run starts from zero (uic) and ramps both supplies over 1 ns.
-vt     vtest 0 pwl(0 0 1n {vtest})
+vt     vtest 0 pwl(0 0 {tvt} 0 {tvt+1n} {vtest})
 vd     vdd 0 pwl(0 0 1n {vdd})
 
 * control logic outputs through a minimum inverter
-vtsti  tsti 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+vtsti  tsti 0 pwl(0 {vdd} {ttst} {vdd} {ttst+20p} 0)
 xtn    tst tsti 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xtp    tst tsti vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 vrsti  rsti 0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
@@ -60,32 +63,44 @@ save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
 + v(xdiv.s7p) v(xdiv.s7n)
 
-* 128 cycles of 18.2 GHz end 7 ns after the release, and 3 ns more cover
-* the input detector at 125 C
-tran 1p 17.5n 0 2p uic
+* 128 cycles of 18.2 GHz end 7 ns after the input starts, and 4 ns more
+* cover the input detector at 125 C
+tran 1p 16n 0 2p uic
 write start_18g2.raw
 
 alterparam fin=36g
 reset
-tran 1p 13n 0 2p uic
+tran 1p 12n 0 2p uic
 write start_36g.raw
 
 * no input, 10 ns after the release, at three static offsets
 alterparam amp=0
-alterparam trel=5.075n
 reset
-tran 1p 15.5n 0 5p uic
+tran 1p 12n 0 5p uic
 write start_idle_0mv.raw
 
 alterparam off=0.05
 reset
-tran 1p 15.5n 0 5p uic
+tran 1p 12n 0 5p uic
 write start_idle_50mv.raw
 
 alterparam off=0.1
 reset
-tran 1p 15.5n 0 5p uic
+tran 1p 12n 0 5p uic
 write start_idle_100mv.raw
+
+* no input, tst rising 3.5 ns after the release, then vtest 4 ns after vdd
+alterparam off=0
+alterparam ttst=5n
+reset
+tran 1p 12n 0 5p uic
+write start_idle_tst_late.raw
+
+alterparam ttst=1n
+alterparam tvt=4n
+reset
+tran 1p 12n 0 5p uic
+write start_idle_vtest_late.raw
 .endc
 
 .end

@@ -511,17 +511,20 @@ collector currents of two npn on the input with those of a matched pair on the
 input's mean, so a static differential offset does not release the stage
 without mismatch. Its trip amplitude rises with temperature, from 62 to 69 mV
 peak at -40 C through 77 to 83 mV at 27 C to 101 to 116 mV at 125 C (review of
-the redesigned input detection). The release is latched until the next reset,
-and it cannot be set until an arm timer has run for 3.0 to 4.1 ns with tst,
-vtest and the bias all up, so the detector's settling after power-up or a late
-tst releases nothing. Stage 1 first toggles 13.7 to 32.6 cycles of 18.2 GHz
-after the reset release and a 150 mV input (div_start, four corners).
-Once released, the chain's first div_clk edge
-follows 128 input cycles after stage 1's first toggle at 18.2 and 36 GHz, and
-the chain gives no edge with no input at a static offset of 0, 50 or 100 mV
-(div_start, four corners, 2026-12-24). The detector's open findings, among
-them a release with no input at power-up, are listed in the sign-off pending
-list.
+the redesigned input detection). The whole chain waits for an arm timer, which
+runs for 3.0 to 4.1 ns once tst, vtest and the bias are all up, so a latch is
+never let go while its tail current is still rising, and the detector's
+settling after power-up or a late tst releases nothing. The release of stage 1
+is latched until the next reset.
+
+The testbench div_start releases the reset 0.5 ns after the supplies reach
+their levels and starts a 150 mV input 3.3 ns later. Stage 1 stays held until
+the input runs and first toggles 18 to 39 cycles of 18.2 GHz and 34 to 84
+cycles of 36 GHz after it starts. The chain's first div_clk edge then follows
+128 input cycles after stage 1's first toggle at both frequencies. With no
+input the chain gives no edge over 10 ns after the release at a static offset
+of 0, 50 or 100 mV, with tst rising 3.5 ns after the release, or with vtest
+4 ns after vdd (div_start, four corners, 2026-12-24).
 
 The least divider-input amplitude from which the chain divides 36 GHz by
 exactly 256 is given below, from a sweep of 60 to 150 mV peak between inp and

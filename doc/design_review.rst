@@ -281,10 +281,8 @@ corners were not run.
        while tst is low, gates a release latch in the vdd domain. The mean
        filter's caps return to vtest, the filter is 5 kohm, and a 200 kohm
        resistor takes g low while the comparator is under-biased.
-     - Detector runs of the input section at typ with no input (power-up,
-       tst at 5 ns, vtest 5 ns after vdd) give no release. div_start's idle
-       cases at four corners. No bench of the late orders yet, pending
-       (detector_power_up).
+     - div_start at four corners: no edge with no input after a release
+       during the detector's settling, with tst late or with vtest late.
    * - 23
      - div_start's release cases do not test the detector at 125 C
      - At slow and slow_cold rel1 rises before the late input starts, and
@@ -292,7 +290,8 @@ corners were not run.
      - moderate
      - Start the input at least 3 ns after the release and require rel1 to
        stay low until then.
-     - Not built, pending (div_start_release_timing).
+     - div_start releases the reset at 1.5 ns and starts the input at
+       4.8 ns; a toggle of stage 1 before the input fails the post.
    * - 24
      - Release takes 12 to 129 input cycles
      - From a 150 mV step, rel1 rises after 0.77 ns (fast, 16 GHz) to

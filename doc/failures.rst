@@ -500,3 +500,36 @@ A first faster comparator used 4 um pMOS mirror devices. They took 1.15 V of
 Vsg at 50 uA, which left the nMOS pair 0.16 V of Vds, and the first stage's
 gain fell to about 1.5 (detector runs, typ). The mirror is back at 16 um in two
 fingers and the pair went to 10 um.
+
+47 Test current over budget after the replica cascode
+=====================================================
+
+Once the thick-oxide cascode held the drain of the tail replica xmnt near
+0.8 V instead of 1.4 to 1.65 V, the replica lost the channel-length
+modulation that had raised its current, nbias rose, and every tail of the
+chain took about 26% more. The divider bench drew 16.5 mA from vtest at typ
+instead of 13.2 mA, and the whole-circuit run 33.0 mA at fast against the
+30 mA budget (system, fast). The chain had been sized and checked at the
+lower current, so the replica's reference went from 50 to 40 uA, which gives
+the tails their earlier current.
+
+48 Latches let go before their bias had risen
+=============================================
+
+With the reset released right after the supply ramp, stages 2 to 8 were let
+go while their tail current was still rising and settled in either state, so
+the first div_clk edge came 48 cycles after stage 1's first toggle at slow,
+and at slow_cold div_clk never rose (div_start, new early-release cases). The
+arm timer now gates the whole chain's release, not only stage 1's.
+
+49 Stage 1 left its reset over several cycles
+=============================================
+
+The hold line of stage 1 then fell over about 0.4 ns at slow, because the
+pass pMOS of the new hold driver stayed on while the pull-down fought it. For
+a few cycles of 36 GHz stage 1 toggled with a tenth of its swing, stage 2
+missed the first of those edges, and the first div_clk edge came 130 cycles
+after stage 1's first toggle (div_start, slow). The switch that pulls the
+driver's input low and the inverter that turns the pass device off are wider,
+and the pull-down of stage 1's line takes 1 mA, so the line falls within a
+cycle or two.

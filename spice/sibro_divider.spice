@@ -20,7 +20,7 @@ xrk    ibias vss vss rhigh w=0.5e-6 l=500e-6 m=1 b=0                  $ 1.4 Mohm
 * Each gate line is driven by a source follower, because sixteen tails load
 * it with more than 1 pF and a plain diode takes tens of ns to charge it. The
 * followers are thick-oxide MOS, since they stand across most of vtest.
-xmpt   dt ibias vtest vtest sg13_hv_pmos w=5u l=0.45u ng=1            $ 50 uA tail reference
+xmpt   dt ibias vtest vtest sg13_hv_pmos w=3.6u l=0.45u ng=1          $ 36 uA tail reference, the unit current the chain was sized at
 xmct   dt gc dtc vss sg13_hv_nmos w=10u l=0.45u ng=2                  $ cascode, holds dtc below vdd
 xmnt   dtc nbias vss vss sg13_lv_nmos w=4u l=0.13u ng=1               $ same geometry as the tail unit
 xmft   vtest dt nbias vss sg13_hv_nmos w=10u l=0.45u ng=2
@@ -41,13 +41,17 @@ xmsf   nbiasf nbiasf vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 * Reset level shift
 * ----------------------------------------------------------------------------
 
-* run = not rst and tst
+* run = not rst and tst and armed. The whole chain waits for the arm timer,
+* because a latch let go while its tail current is still rising settles in
+* either state, and the first edge after the release no longer comes at 128.
 xit1   tstn tst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xit2   tstn tst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xno1   no1 rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xno2   run0 tstn no1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xno1   no1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1                $ three in series
+xno2   no2 tstn no1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xno5   run0 armb no2 vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xno3   run0 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xno4   run0 tstn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xno6   run0 armb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xib1   runb run0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xib2   runb run0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xib3   run runb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -118,22 +122,22 @@ xid6   rel1 qb nr1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * high, set by an npn diode that stays biased. A thick-oxide pMOS passes it to
 * the line, so no npn is left across vtest once the line falls.
 xry    vtest hold0 vss rppd w=0.5e-6 l=38e-6 m=1 b=0                  $ 20 kohm pull-up
-xmsw   hold0 run vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmhp   holdg hold0 vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1
-xmhn   holdg hold0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmsw   hold0 run vss vss sg13_hv_nmos w=8u l=0.45u ng=1                $ hold0 fully low against 20 kohm at slow
+xmhp   holdg hold0 vtest vtest sg13_hv_pmos w=4u l=0.45u ng=1          $ turns the pass device off ahead of the pull-down
+xmhn   holdg hold0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xqy    vtest vtest holdr vss npn13G2 Nx=10                            $ low density, 0.1 V above the clock followers
 xmy    holdr nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1            $ 25 uA keeps the diode on
 xmpy   hold holdg holdr vtest sg13_hv_pmos w=10u l=0.45u ng=2
 xmpl   hold run vss vss sg13_hv_nmos w=10u l=0.45u ng=2               $ 0.5 mA, 0.2 ns release of stages 2 to 8
 
 xry1   vtest hold01 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-xmsw1  hold01 rel1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmhp1  holdg1 hold01 vtest vtest sg13_hv_pmos w=1u l=0.45u ng=1
-xmhn1  holdg1 hold01 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmsw1  hold01 rel1 vss vss sg13_hv_nmos w=8u l=0.45u ng=1
+xmhp1  holdg1 hold01 vtest vtest sg13_hv_pmos w=4u l=0.45u ng=1
+xmhn1  holdg1 hold01 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xqy1   vtest vtest holdr1 vss npn13G2 Nx=10
 xmy1   holdr1 nbiasf vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmpy1  hold1 holdg1 holdr1 vtest sg13_hv_pmos w=10u l=0.45u ng=2
-xmpl1  hold1 rel1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xmpl1  hold1 rel1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4               $ 1 mA, so stage 1 leaves reset within a cycle or two
 
 * ----------------------------------------------------------------------------
 * Input detector

@@ -202,7 +202,7 @@ def div():
 
 
 START_RUNS = {"18g2": 18.2e9, "36g": 36e9}
-IDLE_OFFSETS_MV = (0, 50, 100)
+IDLE_RUNS = ("0mv", "50mv", "100mv", "tst_late", "vtest_late")
 
 
 def start():
@@ -212,9 +212,9 @@ def start():
         emit(f"first_edge_cycles_{tag}", first_edge_cycles(raw, level))
         emit(f"release_cycles_{tag}", release_cycles(raw, level, fin))
     counts = []
-    for offset in IDLE_OFFSETS_MV:
-        counts.append(idle_edges(load(f"start_idle_{offset}mv.raw"), level))
-        emit(f"idle_edges_{offset}mv", counts[-1])
+    for tag in IDLE_RUNS:
+        counts.append(idle_edges(load(f"start_idle_{tag}.raw"), level))
+        emit(f"idle_edges_{tag}", counts[-1])
     emit("idle_edges", int(worst(counts, "max")))
 
 
