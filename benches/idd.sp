@@ -9,7 +9,7 @@ idd: core-supply current, high band, test mode off
 
 * started by a 100 fC kick into p1 at 3 ns, after power-up
 .param band0=0 band1=1 test_en=0 vtune_step=1 retune_step=1
-+ retune_at=1 rst_at=4n kick=10m kick_at=3n
++ retune_at=1 rst_at=4n kick=10m kick_at=3n clk_at=1
 .include benches/tank_fixture.spice
 
 .control

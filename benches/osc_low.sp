@@ -8,7 +8,7 @@ osc_low: power-up start-up of the low band (core_even, even mode)
 .include spice/sibro_logic.spice
 
 .param band0=0 band1=0 test_en=1 vtune_step=1 retune_step=1
-+ retune_at=1 rst_at=4n kick=10u kick_at=3n
++ retune_at=1 rst_at=4n kick=10u kick_at=3n clk_at=1
 .include benches/tank_fixture.spice
 
 .control

@@ -53,7 +53,7 @@ xr_gate13  0           gate13  0 rsil w=1u l=6u
 xr_gate14  0           gate14  0 rsil w=1u l=6u
 xr_gate15  0           gate15  0 rsil w=1u l=6u
 
-vclk       clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vclk       clk_src 0 pulse(0 {vdd} {clk_at} 100p 100p 4.9n 10n)
 vrst       rst_src 0 pwl(0 0 {rst_at} 0 {rst_at + 100p} {vdd})
 xr_clk_ref clk_src clk_ref 0 rsil w=1u l=6u
 xr_rst_n   rst_src rst_n   0 rsil w=1u l=6u

@@ -8,7 +8,7 @@ system: whole circuit, low band in test mode, counter in d_cosim
 * rst_n rises at 4 ns, once the tank has settled, so the first divided
 * edge comes 128 tank cycles later and the second after the run.
 .param band0=0 band1=0 test_en=1 vtune_step=1 retune_step=1 retune_at=1
-+ rst_at=4n kick=10u kick_at=3n
++ rst_at=4n kick=10u kick_at=3n clk_at=2n
 .include benches/sibro_fixture.spice
 
 .control
@@ -20,9 +20,12 @@ set num_threads=1
 * figures as the trapezoidal rule at 1e-4 in 80% of the time (slow_cold),
 * where the trapezoidal rule at 1e-3 stopped on a timestep too small. At 7 the
 * typical run stopped on a timestep too small in a core npn at 12.9 ns after
-* the divider's rework, and at 5 it ran through.
+* the divider's rework, and at 5 it ran through. After the divider's input
+* rework the typical run stopped on a timestep too small in a buffer npn at
+* the clk_ref edge at 17 ns. A 1 Tohm shunt on every node ran through with the
+* same number of steps.
 set xtrtol=5
-option method=gear reltol=1e-3
+option method=gear reltol=1e-3 rshunt=1e12
 tran 1p 17.5n
 write system.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 + v(rst_n) v(div_clk) v(edge0) v(edge1) i(vsup_vtest)

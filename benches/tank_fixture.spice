@@ -12,7 +12,10 @@
 * with one more stage behind it, and the control logic in d_cosim, which
 * alone selects the band. The divider's later stages and the converter load
 * nothing that a tank row measures, so they are left out. div_clk is held
-* low, as the idle chain holds it.
+* low, as the idle chain holds it. The tank benches hold clk_ref low too
+* (clk_at past the run), since no tank row reads the counter: each clk_ref
+* edge through d_cosim made a breakpoint, and at one of them the high band
+* at fast stopped on a timestep too small in the buffer (osc_high, fast).
 .subckt sibro_tank vdd vtest vss iref vtune vfine band0 band1 test_en
 + clk_ref rst_n start gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7
 + gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15

@@ -13,7 +13,7 @@ tune_mid: tuning ends of the mid band (core_exp, expansion mode)
 * the coarse line settles faster. The d_cosim counter can't be started
 * again after a reset, so both ends share one run.
 .param band0=1 band1=0 test_en=0 vtune_step=2 retune_step=0
-+ retune_at=5.6n rst_at=4n kick=10m kick_at=3n
++ retune_at=5.6n rst_at=4n kick=10m kick_at=3n clk_at=1
 .include benches/tank_fixture.spice
 
 .control

@@ -532,4 +532,8 @@ missed the first of those edges, and the first div_clk edge came 130 cycles
 after stage 1's first toggle (div_start, slow). The switch that pulls the
 driver's input low and the inverter that turns the pass device off are wider,
 and the pull-down of stage 1's line takes 1 mA, so the line falls within a
-cycle or two.
+cycle or two. Since a release that comes at any phase of a running input can
+still leave one runt, the post counts a zero crossing of stage 1 as a toggle
+only when the output goes from one full level to the other (at least half its
+steady swing on each side). At slow_cold a runt of 45 mV had read as the
+first toggle, and the first edge as 130 cycles.

@@ -7,7 +7,7 @@ import pytest
 
 from sibro.measure import MeasureError
 from sibro.rawfile import Raw
-from sibro.post.chain import STAGES, release_cycles
+from sibro.post.chain import STAGES, full_toggles, release_cycles
 
 VDD = 1.2
 STEP = 0.5e-12
@@ -53,3 +53,20 @@ def test_no_input_fails():
     raw = run(4e-9, 20e-9, 20e-9)
     with pytest.raises(MeasureError):
         release_cycles(raw, VDD / 2, FIN)
+
+
+def test_runt_is_not_a_toggle():
+    t = np.arange(0, 2e-9, STEP)
+    signal = np.where(t < 1e-9, -0.2, 0.2 * np.sign(np.sin(2 * np.pi * 9e9 * (t - 1e-9)) + 1e-9))
+    runt = (t > 0.5e-9) & (t < 0.52e-9)
+    signal = np.where(runt, 0.03, signal)
+    times = np.array([0.5e-9, 0.52e-9, 1e-9, 1e-9 + 1 / 18e9])
+    kept = full_toggles(t, signal, times)
+    assert list(kept) == [1e-9, 1e-9 + 1 / 18e9]
+
+
+def test_full_swing_toggles_are_kept():
+    t = np.arange(0, 2e-9, STEP)
+    signal = 0.2 * np.sin(2 * np.pi * 5e9 * t)
+    times = np.arange(1, 20) / 10e9
+    assert len(full_toggles(t, signal, times)) == len(times)

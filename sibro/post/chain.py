@@ -31,6 +31,11 @@ REST = 10e-3
 # the input counts as started once its two sides differ by this much
 STARTED = 20e-3
 
+# A zero crossing of stage 1 counts as a toggle only if the output then goes on
+# to this fraction of its steady swing, because a stage let go while its input
+# runs can cross zero with a runt that the next stage never sees.
+TOGGLE_SWING = 0.5
+
 
 def load(name):
     folder = os.environ.get("SIGNOFF_DIR")
@@ -132,11 +137,29 @@ def ratio_cycles(raw, level):
     return intervals[deviations.index(worst(deviations, "max"))]
 
 
+def full_toggles(t, signal, times):
+    """Crossings from one full level to the other, at TOGGLE_SWING of the steady swing."""
+    if times.size == 0:
+        return times
+    steady = np.percentile(np.abs(signal[t >= times[0]]), 90)
+    bounds = [t[0], *times, t[-1]]
+    full = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        segment = signal[(t > start) & (t < end)]
+        full.append(segment.size > 0 and np.max(np.abs(segment)) >= TOGGLE_SWING * steady)
+    return np.array([at for at, before, after in zip(times, full[:-1], full[1:]) if before and after])
+
+
+def stage1_toggles(raw, edges):
+    signal = raw[f"v({CHAIN}s1p)"] - raw[f"v({CHAIN}s1n)"]
+    return full_toggles(raw.scale, signal, np.sort(np.concatenate(edges[1])))
+
+
 def first_edge_cycles(raw, level):
     """Input cycles from the first toggle after the release to the first div_clk rise."""
     t_from = release_time(raw, level)
     edges = chain_edges(raw, level, t_from)
-    toggles = np.sort(np.concatenate(edges[1]))
+    toggles = stage1_toggles(raw, edges)
     if toggles.size == 0:
         raise MeasureError("the first stage never toggles after the release")
     start = input_edge(edges, 1, float(toggles[0]))
@@ -156,7 +179,7 @@ def release_cycles(raw, level, fin):
         raise MeasureError("the input never starts")
     start = max(t_from, float(t[started[0]]))
     edges = chain_edges(raw, level, start)
-    toggles = np.sort(np.concatenate(edges[1]))
+    toggles = stage1_toggles(raw, edges)
     if toggles.size == 0:
         raise MeasureError("the first stage never toggles after the release")
     return (float(toggles[0]) - start) * fin
