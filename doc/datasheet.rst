@@ -185,8 +185,9 @@ Every row of the specification and of the project's own configuration is
 listed, with the run that made its figures. The table between the results
 markers is written by python3 -m sibro.results from the run's spec folder. A row
 that reads "not measured" has a corner at which its bench gave no figure; the
-sign-off pending list says which corner and why. Rows of the model, the
-counter's benches and its flow are not built yet.
+sign-off pending list says which corner and why. Rows of the model and of the
+counter's flow are not built yet, and the counter's own rows wait for the
+model.
 
 .. figure:: system_typ.png
 
@@ -493,12 +494,107 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
 5 Counter
 =========
 
+5.1 Reading
+-----------
+
 A rising edge on start opens a gate of gate[15:0] clk_ref cycles. The counter
 samples its synchronised Gray edge count at the gate's open and close and
-reports the difference on count[16:0], with done high. With the production gate
-of 1,024 cycles (10.24 us) a reading N means a tank frequency of N x 25 MHz, and
-the quantisation error is one count, 25 MHz. Seventeen bits hold a 65,535-cycle
-gate at 41 GHz. div_clk may run with a period down to 6.2 ns.
+reports the difference on count[16:0]. done rises on the (gate + 3)th clk_ref
+edge after start and falls when the next gate opens. Seventeen bits hold a
+65,535-cycle gate at 41 GHz. div_clk may run with a period down to 6.2 ns.
+
+The counter counts whole div_clk edges, and div_clk is the tank divided by 256,
+so a gate of G cycles reads the tank in steps of 25.6 GHz / G. At the
+production gate of 1,024 cycles (10.24 us) a reading N means a tank frequency
+of N x 25 MHz. The quantisation error is less than one step, so the tank
+frequency lies within 25 MHz of N x 25 MHz, plus the tank frequency times the
+relative error of the 100 MHz reference.
+
+A second rising edge on start while a gate is open opens it again from that
+edge. A start held high through reset opens one gate when rst_n is released,
+because the start synchroniser leaves reset low. Asserting rst_n clears count
+and done at once and ends an open gate, which then never closes. A zero gate
+raises done three clk_ref edges after start, with a zero count.
+
+5.2 Testbench
+-------------
+
+The self-checking testbench runs sibro_ctrl in Icarus with clk_ref at 100 MHz
+and a model of the divider chain. The model holds div_clk low while div_rst is
+high, and after the release gives the tank frequency divided by 256, with the
+first rising edge 128 tank cycles after it. The reset release and every start
+are delayed from the clk_ref grid by 0.01 to 9.99 ns, drawn with a fixed seed,
+so the phase of div_clk is unrelated to the reference. Each band is read at
+vtune 0.1 V, vdd / 2 and vdd - 0.1 V, at the model's frequencies for the
+corner, and a reading passes within one count of the tank frequency.
+
+The cases and their results are given in the table below. They come from
+python3 -m sibro.counter bench --ghz 17.91 18.5 19.1 23.17 23.9 24.91 34.2
+34.75 35.6 at commit ede3554, which takes the nine tank frequencies from the
+command line in place of the model's. All 33 checks passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Case
+     - Stimulus
+     - Check
+     - Result
+   * - Band decode
+     - band 00 to 11, with test_en and rst_n at both levels
+     - sel as in section 3, tst high for test_en high and band not 11, div_rst
+       high for rst_n low or tst low
+     - 16 of 16 passed
+   * - Low band
+     - 17.91, 18.5 and 19.1 GHz, 1,024-cycle gate
+     - reading within one count
+     - 717, 740 and 764, worst error 0.60 count
+   * - Mid band
+     - 23.17, 23.9 and 24.91 GHz, 1,024-cycle gate
+     - reading within one count
+     - 927, 956 and 997, worst error 0.60 count
+   * - High band
+     - 34.2, 34.75 and 35.6 GHz, 1,024-cycle gate
+     - reading within one count
+     - 1,368, 1,390 and 1,424, worst error 0.00 count
+   * - Longest gate
+     - 16.3 and 39.4 GHz, 65,535-cycle gate
+     - reading within one count, so the 17-bit count does not wrap
+     - 41,728 and 100,862, errors 0.64 and 0.46 count
+   * - Zero gate
+     - gate 0 at 23.9 GHz
+     - done 3 edges after start, count 0
+     - passed
+   * - Start through reset
+     - start high before and after the release of rst_n, 18.5 GHz
+     - one gate over three gate lengths, reading within one count
+     - one gate, 740
+   * - Start while open
+     - a second start about 310 cycles into a gate, 23.9 GHz
+     - done 1,027 edges after the second start, reading within one count
+     - 1,027 edges, 956
+   * - Reset mid-gate
+     - rst_n asserted 500 cycles into a gate, 34.75 GHz
+     - count and done cleared, div_rst high and div_clk low at once, no done
+       over two gate lengths, the next gate within one count
+     - passed, 1,390
+
+The testbench prints the worst error of each band in counts
+(counter.error_low_counts, counter.error_mid_counts, counter.error_high_counts)
+and the number of failed checks (counter.failures).
+
+5.3 Reset
+---------
+
+The reset test starts sibro_ctrl from power-up with band and gate floating (z)
+and every other input unknown (x). When rst_n is asserted every input is
+driven, as a tester would. From 1 ps later each of the 25 output bits is
+checked at every change and every clk_ref edge, while the counter is reset,
+released, run through a gate at each band code, a zero gate and a reset
+mid-gate. At power-up 22 bits are unknown. sel is not, because the decoder's
+default case takes a floating band to 000 in simulation. After rst_n is asserted none is (reset.unknown_outputs = 0, from
+python3 -m sibro.counter reset at commit ede3554).
 
 6 Test mode and start-up
 ========================
