@@ -185,8 +185,9 @@ Every row of the specification and of the project's own configuration is
 listed, with the run that made its figures. The table between the results
 markers is written by python3 -m sibro.results from the run's spec folder. A row
 that reads "not measured" has a corner at which its bench gave no figure; the
-sign-off pending list says which corner and why. Rows of the model, the
-counter's benches and its flow are not built yet.
+sign-off pending list says which corner and why. Rows of the model and the
+counter's benches are not built yet. The flow rows had no bench at the run
+below, and section 8 gives their figures.
 
 .. figure:: system_typ.png
 
@@ -803,3 +804,74 @@ rework. Which of the two changes cleared it was not tested.
 The core draws 8.06 mA in the high band at typ (idd, commit 6cede77). The tail
 Vds is least at slow_cold, 0.217 V in the high band (bias_dc). The varactor
 gate sees at most 1.62 V, at the high band's top end at fast (tune_high).
+
+8 Counter layout
+================
+
+The control logic of rtl/sibro_ctrl.sv is synthesised, placed and routed by
+the stock OpenROAD flow on the kit's standard cells (`make flow`, which runs
+python3 -m sibro.flow on the settings in flow/). div_clk is timed at 6.2 ns
+and clk_ref at 10 ns. The routed layout is then timed at the slow (1.08 V,
+125 C) and the fast (1.32 V, -40 C) Liberty corner, each loaded alone, with
+parasitics extracted from the routed wires and their capacitance scaled by
+1.12 at slow and 0.88 at fast. A derate of 5% applies early and late to every
+cell and net delay, and the flow reads it back from the ratio of the worst
+paths' arrivals with and without it.
+
+The two clocks are unrelated, so the paths between them and from the ports
+are bounded rather than timed against a clock. The bounds are given below.
+Clock latency is left out of each, and none of these paths has a hold check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Bound
+   * - Gray edge count into the first synchroniser stage
+     - 6.2 ns
+   * - rst_n, band and test_en to every endpoint
+     - 6.2 ns
+   * - start and gate to the clk_ref registers
+     - 10 ns
+   * - registers to count, done and edge_lsb
+     - 6.2 ns
+
+The 6.2 ns bound on the Gray count keeps the 17 bits within one div_clk
+period of each other at the first synchroniser stage. gate must be steady from
+the rise of start until done is set.
+
+The implementation figures below come from make flow at commit e8d89fb. The
+run took 122 s of user CPU time and 8 s of system time on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells, fillers aside
+     - 748, of which 141 registers and 40 clock buffers
+   * - Cell area
+     - 13,626 um2
+   * - Die
+     - 200 x 200 um, core 160 x 155 um, 55% used
+   * - Detailed-route violations
+     - 0
+   * - Gray count into the first stage, slow
+     - at most 0.33 ns against 6.2 ns
+
+The worst slack at each corner is given below. The worst setup path ends at
+edges[16], the top bit of the binary edge count, and the worst hold path
+ends at the second stage of the reset synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack
+     - Hold slack
+   * - slow
+     - 2.795 ns
+     - 0.254 ns
+   * - fast
+     - 4.814 ns
+     - 0.106 ns

@@ -68,8 +68,9 @@ CI, described in the SIBRO recorded verification.
      - serious
      - div_clk timed at 6.2 ns, buffer and divider budgeted for 16 to 41 GHz,
        17-bit count.
-     - make div_range (16 and 41 GHz). The flow at 6.2 ns and the counter's
-       65,535-cycle cases are pending.
+     - make div_range (16 and 41 GHz), and the flow bench with div_clk at
+       6.2 ns (SIBRO datasheet, section 8). The counter's 65,535-cycle cases are
+       pending.
    * - 5
      - Base line and tail do not fit under vdd at slow_cold
      - Vbe of 0.98 V plus 0.15 V of tail leaves 10 mV at 1.14 V, so the tail

@@ -108,6 +108,7 @@ make run     # whole-circuit run at the typical corner
 make test    # what CI runs: netlists, counter build, unit tests, sign-off
 make layout  # the drawn core, build/layout/sibro_cores.gds
 make extract # its extraction and the RF netlist that the benches simulate
+make flow    # the counter through the stock OpenROAD flow, build/flow
 ```
 
 `make run` simulates the whole macro in ngspice in the low band and test mode,
@@ -123,6 +124,10 @@ core, runs the unit tests of the measurement code, and then
 the kit's devices, and `make extract` extracts them through
 `signoff extract` and writes build/extracted/sibro_cores_rf.spice, with every
 varactor finger in RF mode. `make picture` renders doc/layout_cores.png.
+
+`make flow` places and routes sibro_ctrl with the OpenROAD flow under
+FLOW_HOME, times the routed layout at the slow and fast corners with a 5%
+derate, and prints the figures of the flow bench, in about 2 CPU minutes.
 
 Runs too long for CI are make targets that write their records to runs/:
 
@@ -142,7 +147,8 @@ and gives their results.
 ## Tools
 
 The project needs ngspice with its XSPICE d_cosim and Icarus bridge, xschem,
-Icarus Verilog, Yosys, Magic, KLayout, Netgen, Python 3 with numpy, scipy, matplotlib and pytest, the
+Icarus Verilog, Yosys, Magic, KLayout, Netgen, OpenROAD with its flow scripts
+under FLOW_HOME, Python 3 with numpy, scipy, matplotlib and pytest, the
 IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed
 on this project's machines. `signoff` judges every figure against the
 specification's limits. Only a last line of SIGNOFF PASS is signed off. A last
@@ -155,6 +161,7 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list.
 | xschem | leaf schematics, one block a file |
 | spice | hand-written levels above the leaves: coil model, drawn-core level, VCO, divider chain, counter cell and top level |
 | rtl | sibro_ctrl and its d_cosim wrapper |
+| flow | OpenROAD flow settings, constraints and corner timing of sibro_ctrl |
 | layout | Magic script of the drawn core, kit PCell export, RF netlist writer and picture |
 | benches | ngspice testbenches |
 | sibro | Python measurement code, bench post-processing and the coil fit |
