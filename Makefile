@@ -26,6 +26,15 @@ test: all extract
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Behavioural model at the typical corner
+# ---------------------------------------------------------------------------
+
+.PHONY: model
+
+model: all extract
+	signoff sim signoff/sibro.toml model --corner typ --out build/signoff/model
+
+# ---------------------------------------------------------------------------
 # Leaf netlists
 # ---------------------------------------------------------------------------
 

@@ -28,7 +28,7 @@ TUNE_MARGIN = 0.1
 FREQUENCY_SPAN = (0.7, 1.4)
 FREQUENCY_POINTS = 15
 TUNE_POINTS = 11
-TUNE_BEYOND = (0.2, 0.5)
+TUNE_BEYOND = (0.25, 0.7)
 
 # driven run: peak between the groups, cycles run and cycles read
 DRIVE_AMPLITUDE = 0.6
@@ -559,27 +559,22 @@ def fit_drive(folder, band, vdd):
                  admittance.imag / (2 * math.pi * frequency))
 
 
-def fit_noise(folder, model):
-    try:
-        vtune = model.vtune_for(NOISE_BAND, NOISE_CARRIER)
-    except MeasureError as error:
-        raise NoiseMissing(f"no phase noise: {error}") from error
-    log = run_ngspice(folder, "model_noise", noise_deck(NOISE_BAND, vtune))
+def noise_from_log(log, vtune, temperature):
+    """Tank noise, resistor check and passive loss from the noise deck's log."""
     sections = read_sections(log)
 
     # tank noise, referred to a current between the groups
-    tank = sections.get("tank", {})
     density = section_value(sections, "tank", "inoise_spectrum") ** 2
-    contributions = {name[len("onoise_"):]: value for name, value in tank.items()
+    total = section_value(sections, "tank", "onoise_spectrum") ** 2
+    contributions = {name[len("onoise_"):]: value for name, value in sections["tank"].items()
                      if name.startswith("onoise_") and name != "onoise_spectrum"}
-    values = np.array([abs(value) if isinstance(value, complex) else value
-                       for value in contributions.values()])
-    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+    values = np.array([value for value in contributions.values() if not isinstance(value, complex)])
+    if values.size == 0 or values.size != len(contributions) or not np.all(np.isfinite(values)) \
+            or np.any(values < 0):
         raise MeasureError("the noise summary holds no contributions, or one that is negative or not finite")
 
     # The kit's poly resistors are Verilog-A devices (r3_cmc), whose noise
     # ngspice may drop, so their share of the summary must not be zero.
-    total = section_value(sections, "tank", "onoise_spectrum") ** 2
     resistors = [value ** 2 for name, value in contributions.items()
                  if re.fullmatch(r"n\.x(cores|bias|buffer)\..*\.nr1", name)]
     if not resistors:
@@ -587,15 +582,24 @@ def fit_noise(folder, model):
     share = sum(resistors) / total
 
     # lone resistor against 4kT Re(Z)
-    impedance = section_value(sections, "lone_impedance", "v(rlone)")
+    impedance = complex(section_value(sections, "lone_impedance", "v(rlone)"))
     lone = section_value(sections, "lone_noise", "onoise_spectrum") ** 2
-    ratio = lone / (4 * BOLTZMANN * model.temperature * complex(impedance).real)
+    ratio = lone / (4 * BOLTZMANN * temperature * impedance.real)
 
     # tank loss with every tail off, coil included
     passive = 1 / complex(section_value(sections, "passive", "v(vm)"))
     if passive.real <= 0:
         raise MeasureError(f"the passive tank's conductance {passive.real:.4g} S is not a loss")
     return Noise(vtune, NOISE_CARRIER, density, passive.real, ratio, share)
+
+
+def fit_noise(folder, model):
+    try:
+        vtune = model.vtune_for(NOISE_BAND, NOISE_CARRIER)
+    except MeasureError as error:
+        raise NoiseMissing(f"no phase noise: {error}") from error
+    log = run_ngspice(folder, "model_noise", noise_deck(NOISE_BAND, vtune))
+    return noise_from_log(log, vtune, model.temperature)
 
 
 def fit(folder, header, netlist, vdd, temperature, corner="", noise=True):
