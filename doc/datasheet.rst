@@ -185,8 +185,9 @@ Every row of the specification and of the project's own configuration is
 listed, with the run that made its figures. The table between the results
 markers is written by python3 -m sibro.results from the run's spec folder. A row
 that reads "not measured" has a corner at which its bench gave no figure; the
-sign-off pending list says which corner and why. Rows of the model, the
-counter's benches and its flow are not built yet.
+sign-off pending list says which corner and why. The model's rows were built
+after the run below, and section 8 gives their figures. Rows of the counter's
+benches and its flow are not built yet.
 
 .. figure:: system_typ.png
 
@@ -803,3 +804,219 @@ rework. Which of the two changes cleared it was not tested.
 The core draws 8.06 mA in the high band at typ (idd, commit 6cede77). The tail
 Vds is least at slow_cold, 0.217 V in the high band (bias_dc). The varactor
 gate sees at most 1.62 V, at the high band's top end at fast (tune_high).
+
+8 Behavioural model
+===================
+
+The behavioural model (sibro/model.py) gives the tank frequency of each band
+against vtune, the phase noise at 1 MHz offset from 23.9 GHz, and the counter's
+reading. It is fitted at one corner from block simulations that it runs at that
+corner on the extracted core, so every model figure belongs to the corner and
+the netlist that signoff hands it. The model bench (model in
+signoff/sibro.toml) fits the model, runs the mid band as transistors and prints
+the figures of section 8.4.
+
+8.1 Frequency
+-------------
+
+Each band is a parallel tank between its two port groups, and its frequency is
+solved from
+
+.. math::
+
+   f = \frac{1}{2\pi\sqrt{L_{mode}(f)\,C(v_{tune}, f)}}
+
+L_mode(f) comes from the coil's admittance between its joined groups, as on
+the coil_ac bench, from 0.7 to 1.4 times the band centre. At the band centres
+it reads 313.74, 186.72 and 86.36 pH, the values of section 3.
+
+C comes from two runs of the extracted core with the bias block and the
+buffer's taps, with the test path off and vfine at vdd/2.
+
+- An AC run with the ports held at vdd and driven in the band's mode gives the
+  small-signal capacitance between the groups, C_ss, at 15 vtune points. They
+  cover the tuning range and 0.7 V beyond each end, which the port swing
+  reaches.
+- A transient of the cores on the coil, driven by a 0.6 V peak sinusoid between
+  the joined groups at the band centre with vtune at vdd/2, gives the cores'
+  large-signal conductance G and capacitance over the last 3 of 15 cycles. The
+  coil stays in place because it sets the ports' common mode, which carries the
+  tail's second harmonic. Driven from ideal port sources instead, the core gave
+  about 10% more fundamental current at typ.
+
+The varactor sees a port swing as a swing of vtune of the opposite sign, so C_ss
+is averaged over the swing as a describing function, and the cores' remaining
+large-signal capacitance, taken from the driven run, is added as a constant
+dC_core.
+
+.. math::
+
+   C(v_{tune}) = \frac{1}{\pi}\int_0^{2\pi} C_{ss}\left(v_{tune} - \frac{A}{2}\cos\theta\right)\sin^2\theta\,d\theta + \Delta C_{core}
+
+The tail limits the fundamental current, so the amplitude between the groups is
+A = -G A0 / G_coil with A0 = 0.6 V. In driven runs at typ this current changed
+by about 1% from 0.55 to 0.85 V. Note that C_ss alone would not do, because it
+counts the core transistors at their balanced current. At typ and 0.6 V it reads
+247.6 fF against 236.0 fF driven, which would place the mid band 2.4% low.
+
+8.2 Phase noise
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient,
+so the phase noise is an estimate from .noise. The model solves the vtune that
+puts the mid band at 23.9 GHz, and a .noise run of the cores on the coil at the
+active core's operating point there refers every source to one current between
+the groups through a noiseless probe. This gives the tank's noise current
+density S_i. The same deck with iref at zero, so that every tail is off, gives
+the loss G_tank of the coil and the cores, and the tank Q is 2 pi f0 C / G_tank.
+The estimate is Leeson's expression with the noise factor taken from .noise.
+
+.. math::
+
+   \mathcal{L}(\Delta f) = 10\log_{10}\left[\frac{2FkT}{P_s}\left(\frac{f_0}{2Q\,\Delta f}\right)^2\right],
+   \quad F = \frac{S_i}{4kT\,G_{tank}},\quad P_s = \frac{A^2}{2R},\quad R = \frac{Q}{2\pi f_0 C}
+
+With F taken this way, Q and T cancel, and the expression equals
+S_i / (4 C^2 A^2 (2 pi df)^2), the result of the impulse sensitivity function for
+a sinusoidal tank. The estimate leaves out two effects of opposite sign. At the
+operating point the core transistors carry their balanced current throughout,
+while in oscillation they switch, so their noise is counted in full. The tail's
+noise near 2 f0, which a switching pair folds onto the carrier, is common mode
+at the operating point and is not counted. Flicker noise is not counted.
+
+The kit's rppd and rsil are Verilog-A resistors (r3_cmc), so their noise in
+.noise is checked at every run. A lone rppd of the base-feed size in the noise
+deck must give 0.9 to 1.1 times 4kT Re(Z), with Z from an AC run of the same
+node at 23.9 GHz, and the macro's poly resistors must have a share of the tank
+noise above zero. The bench fails otherwise. The lone rppd read 1.000 and the
+share 4.5 to 12.7% at the four corners, most of it from the active core's two
+base feeds.
+
+8.3 Counter reading
+-------------------
+
+Over a gate of g cycles of the 100 MHz reference the counter reads
+N = floor(f g / (256 x 100 MHz)), so at the production gate of 1,024 cycles a
+count stands for 25 MHz. An edge counter can read one count more where the gate
+holds a further divided edge. The model's functions below serve the counter's
+testbench, which must run as a command bench with cell = "sibro_cores".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Returns
+   * - model.fit_from_env()
+     - the model fitted at the corner in SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP, with its block simulations run in SIGNOFF_DIR
+   * - m.frequency_hz(band, vtune)
+     - tank frequency in Hz, band "low", "mid" or "high"
+   * - m.vdd
+     - core supply of the corner in V
+   * - model.counter_count(f, gate_cycles)
+     - the reading N
+   * - model.count_range(f, gate_cycles)
+     - the least and greatest reading
+   * - model.count_frequency(N, gate_cycles)
+     - the frequency that a reading stands for
+
+8.4 Figures
+-----------
+
+The figures below come from ``signoff sim signoff/sibro.toml model --corner
+CORNER`` at each corner (commit e59862a), which fits the model and runs the
+extracted mid band as transistors at 0.6 V tuning for 2.5 ns from a 100 fC kick.
+The transistor frequency is read over the last 1 ns. The model's tuning ends
+are given first, at vtune 0.1 V and vdd - 0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low band
+     - Mid band
+     - High band
+   * - typ
+     - 17.94 to 19.28 GHz
+     - 23.19 to 24.92 GHz
+     - 33.73 to 36.18 GHz
+   * - slow
+     - 17.80 to 19.00 GHz
+     - 22.96 to 24.50 GHz
+     - 33.40 to 35.59 GHz
+   * - slow_cold
+     - 17.86 to 19.13 GHz
+     - 23.08 to 24.72 GHz
+     - 33.59 to 35.92 GHz
+   * - fast
+     - 18.01 to 19.47 GHz
+     - 23.33 to 25.23 GHz
+     - 33.94 to 36.63 GHz
+
+Every band covers its window at every corner in the model, and the own rows
+model_low_bottom to model_high_top hold these ends to the windows. The ends lie
+within 0.6% of those of the transistor tuning benches in section 7.4. The
+closest end is the mid band's bottom at fast, 23.33 against 23.5 GHz.
+
+The agreement with the transistors and the phase-noise estimate are given
+below, with the CPU time of each run (/usr/bin/time, user and system).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model at 0.6 V
+     - Transistors
+     - mid_error_pct
+     - Amplitude, model and transistors
+     - Q
+     - F
+     - pn_1mhz_dbc
+     - CPU time
+   * - typ
+     - 23.979 GHz
+     - 23.976 GHz
+     - 0.013
+     - 672 and 673 mV
+     - 7.87
+     - 7.9
+     - -98.28
+     - 54 s
+   * - slow
+     - 23.843 GHz
+     - 23.825 GHz
+     - 0.073
+     - 576 and 572 mV
+     - 8.33
+     - 6.0
+     - -97.19
+     - 88 s
+   * - slow_cold
+     - 24.155 GHz
+     - 24.146 GHz
+     - 0.039
+     - 600 and 568 mV
+     - 7.63
+     - 7.9
+     - -98.29
+     - 62 s
+   * - fast
+     - 23.852 GHz
+     - 23.864 GHz
+     - 0.051
+     - 809 and 801 mV
+     - 7.78
+     - 11.9
+     - -99.18
+     - 66 s
+
+The phase noise meets -92 dBc/Hz at every corner and the -98 dBc/Hz stretch at
+typ. The model's amplitude is 5.7% above the transistors' at slow_cold, which
+makes the estimate there about 0.5 dB low.
+
+The planted fault coarse_half_size draws every coarse varactor section at half
+size in the schematic and the layout alike. The model then places the low band
+at 21.14 to 22.19 GHz at typ, which model_low_bottom catches at every corner,
+while model_agreement still reads 0.24%, because the model fits itself from the
+same extracted core as the transistor run. The mid band no longer reaches
+23.9 GHz, so the bench prints no phase noise and its rows fail for want of a
+figure.

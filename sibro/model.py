@@ -411,9 +411,6 @@ class Coil:
     def conductance(self, frequency):
         return float(np.interp(frequency, self.frequencies, self.admittance.real))
 
-    def quality(self, frequency):
-        return float(np.interp(frequency, self.frequencies, -self.admittance.imag / self.admittance.real))
-
 
 @dataclass
 class Noise:

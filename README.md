@@ -87,7 +87,10 @@ figure; signoff/pending says which corner and why. The tables are written by
 two sign-off runs, and the README's holds every locked row. The
 datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
 the run that made it. Rows that are not met yet, and parts that are
-not built yet, are listed in signoff/pending.
+not built yet, are listed in signoff/pending. The model's rows (phase_noise,
+phase_noise_stretch and model_agreement) and its own tuning-end rows were
+built after the run above, and the datasheet's section 8 gives their figures
+from signoff sim of the model bench at each corner.
 
 The clean-clone `.ci/run` of commit 3202279, with an empty HOME on 8 cores,
 took 22.6 minutes and 131.0 CPU minutes (the user time of `time .ci/run`). It
@@ -108,6 +111,7 @@ make run     # whole-circuit run at the typical corner
 make test    # what CI runs: netlists, counter build, unit tests, sign-off
 make layout  # the drawn core, build/layout/sibro_cores.gds
 make extract # its extraction and the RF netlist that the benches simulate
+make model   # the behavioural model's figures at the typical corner
 ```
 
 `make run` simulates the whole macro in ngspice in the low band and test mode,
@@ -123,6 +127,13 @@ core, runs the unit tests of the measurement code, and then
 the kit's devices, and `make extract` extracts them through
 `signoff extract` and writes build/extracted/sibro_cores_rf.spice, with every
 varactor finger in RF mode. `make picture` renders doc/layout_cores.png.
+
+`make model` fits the behavioural model (sibro/model.py) from block
+simulations of the extracted core at the typical corner, runs the mid band as
+transistors at 0.6 V tuning, and prints the model's tuning ends, its error
+against the transistors (mid_error_pct) and the phase-noise estimate at 1 MHz
+offset from 23.9 GHz (pn_1mhz_dbc). The datasheet's section 8 describes the
+model and gives its figures at every corner.
 
 Runs too long for CI are make targets that write their records to runs/:
 
