@@ -4,15 +4,20 @@
 *
 * The including deck sets band0, band1 and test_en (0 or 1), vtune_step
 * (0, 1 or 2 for 0.1 V, mid-range and vdd - 0.1 V), retune_step and
-* retune_at (where vtune moves to later), rst_at (release of rst_n), and
-* kick and kick_at (the start-up kick).
+* retune_at (where vtune moves to later), rst_at (release of rst_n), clk_at
+* (first clk_ref edge), and kick and kick_at (the start-up kick).
 
 * ---------------------------------------------------------------------------
-* Supplies and reference, ramped from zero in 100 ps
+* Supplies and reference
 * ---------------------------------------------------------------------------
 
-vsup_vdd   vdd   0 pwl(0 0 100p {vdd})
-vsup_vtest vtest 0 pwl(0 0 100p {vtest})
+* The supplies ramp over 1 ns and rst_n rises in 500 ps. With 100 ps edges,
+* three of ten mismatch samples of the mid band stopped on a timestep too
+* small in an npn13G2 of the buffer or the input detector, right at the end
+* of the supply ramp or of the rst_n edge (osc_mid, typ).
+
+vsup_vdd   vdd   0 pwl(0 0 1n {vdd})
+vsup_vtest vtest 0 pwl(0 0 1n {vtest})
 iiref      0 iref  pwl(0 0 100p 100u)
 
 .param vtune_first={0.1 + vtune_step * (vdd - 0.2) / 2}
@@ -54,7 +59,7 @@ xr_gate14  0           gate14  0 rsil w=1u l=6u
 xr_gate15  0           gate15  0 rsil w=1u l=6u
 
 vclk       clk_src 0 pulse(0 {vdd} {clk_at} 100p 100p 4.9n 10n)
-vrst       rst_src 0 pwl(0 0 {rst_at} 0 {rst_at + 100p} {vdd})
+vrst       rst_src 0 pwl(0 0 {rst_at} 0 {rst_at + 500p} {vdd})
 xr_clk_ref clk_src clk_ref 0 rsil w=1u l=6u
 xr_rst_n   rst_src rst_n   0 rsil w=1u l=6u
 
