@@ -148,7 +148,7 @@ CROSSING_CORNERS = fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES ?= coil_ac varactor_ac bias_dc osc_mid buffer_tran div div_start
 PROBES           = build/runs/supply_order_probes.spice
 
-.PHONY: div_range chain supply_order band_change crossings crossings_divider
+.PHONY: div_range chain supply_order band_change crossings crossings_divider varactor_q
 
 # record TARGET CONFIG BENCHES CORNERS
 define record
@@ -166,6 +166,10 @@ endef
 
 div_range: all
 	$(call record,div_range,$(RUNS),div_range,$(CORNERS))
+
+# the varactor geometries and connections tried for the high band's Q
+varactor_q: all
+	$(call record,varactor_q,$(RUNS),varactor_ac varactor_q,typ)
 
 chain: all
 	$(call record,chain,$(RUNS),chain,$(CORNERS))

@@ -15,16 +15,15 @@ system: whole circuit, low band in test mode, counter in d_cosim
 set num_threads=1
 
 * ngspice cuts trtol from 7 to 1 in any circuit that holds an XSPICE device.
-* xtrtol restores a loose trtol and halves the run, with the same first divided
-* edge and count as under trtol 1. Gear with a reltol of 1e-3 gave the same
-* figures as the trapezoidal rule at 1e-4 in 80% of the time (slow_cold),
-* where the trapezoidal rule at 1e-3 stopped on a timestep too small. At 7 the
-* typical run stopped on a timestep too small in a core npn at 12.9 ns after
-* the divider's rework, and at 5 it ran through. After the divider's input
-* rework the typical run stopped on a timestep too small in a buffer npn at
-* the clk_ref edge at 17 ns. A 1 Tohm shunt on every node ran through with the
-* same number of steps.
-set xtrtol=5
+* xtrtol restores a looser trtol, with the same first divided edge and count
+* as under trtol 1. Gear with a reltol of 1e-3 gave the same figures as the
+* trapezoidal rule at 1e-4 in 80% of the time (slow_cold), where the
+* trapezoidal rule at 1e-3 stopped on a timestep too small. At an xtrtol of 7,
+* and later of 5, runs stopped on a timestep too small in an npn13G2 of a core
+* or the buffer at a breakpoint (the kick, the div_rst edge, a clk_ref edge).
+* At 3, with a 1 Tohm shunt on every node, the typical and fast runs that had
+* stopped ran through, with about 15% more steps.
+set xtrtol=3
 option method=gear reltol=1e-3 rshunt=1e12
 tran 1p 17.5n
 write system.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)

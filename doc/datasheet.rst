@@ -178,6 +178,19 @@ of the model. The expansion-mode value comes from the model's inductance matrix.
      - 86.4 pH
      - 12
 
+The tuning curves of the three bands at the four corners are shown below. The
+lines come from the behavioural model (section 9), fitted at each corner on the
+extracted core, and the points are the tuning ends of the extracted-core
+transistor runs (tune_low, tune_mid and tune_high). The grey bands are the
+specification's windows. The model's curves come from signoff sim of the model
+bench at commit 86a4d8e, and the points from the clean-clone CI run of the
+same commit.
+
+.. figure:: tuning.png
+
+   Tuning curves from the model (lines) and tuning ends from the extracted
+   core's transistor runs (points), at typ, slow, slow_cold and fast.
+
 4 Electrical characteristics
 ============================
 
@@ -189,9 +202,10 @@ sign-off pending list says which corner and why.
 
 .. figure:: system_typ.png
 
-   Whole-circuit run at typ (system bench): low-band start-up after the 3 ns
-   kick, reset release at 4 ns, the first divided edge and the counter's
-   edge_lsb[0] registering it.
+   Whole-circuit run at typ (system bench, schematic test path and logic with
+   the extracted core, commit 86a4d8e): low-band start-up after the 3 ns kick,
+   rst_n rising at 4 ns, the chain released once its arm timer has run, the
+   first divided edge and the counter's edge_lsb[0] registering it.
 
 .. results-begin
 

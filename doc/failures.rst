@@ -537,3 +537,16 @@ still leave one runt, the post counts a zero crossing of stage 1 as a toggle
 only when the output goes from one full level to the other (at least half its
 steady swing on each side). At slow_cold a runt of 45 mV had read as the
 first toggle, and the first edge as 130 cycles.
+
+50 Timestep too small at clk_ref edges and short ramps
+======================================================
+
+After the divider's input rework, runs that had passed stopped on a timestep
+too small in an npn13G2 of the buffer, the input detector or a core, always at
+a breakpoint: the end of the 100 ps supply ramp, the rst_n edge at 4 ns, a
+clk_ref edge at 7 or 17 ns, or the last point of the run (osc_high at fast,
+three of ten mismatch samples of osc_mid at typ, system at typ). A larger
+itl4 did not help. The tank benches now hold clk_ref still, since no tank row
+reads the counter, the supplies ramp over 1 ns and rst_n rises in 500 ps, and
+the whole-circuit run puts a 1 Tohm shunt on every node. Each failing case then
+ran through.

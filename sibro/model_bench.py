@@ -5,6 +5,8 @@
 import os
 import sys
 
+import numpy as np
+
 from sibro import model
 from sibro.bands import BANDS, group_difference
 from sibro.measure import MeasureError, amplitude, emit, frequency
@@ -22,6 +24,10 @@ MOST_DRIFT = 0.002
 
 # the lone resistor's noise must match 4kT Re(Z)
 RESISTOR_RATIO = (0.9, 1.1)
+
+# tuning curves for the datasheet, written beside the runs
+CURVES = "tuning_curves.csv"
+CURVE_POINTS = 11
 
 # From the operating point, a 100 fC kick into p1 starts the tank near its
 # final swing; ngspice devices are silent in transient.
@@ -63,6 +69,16 @@ def transistor_tone(folder, band, vtune):
     return frequency(t, tank, start, TRAN_END), swing
 
 
+def write_curves(fitted, path):
+    """Tuning curve of every band, for the datasheet's plot."""
+    low, high = 0.1, fitted.vdd - 0.1
+    with open(path, "w") as handle:
+        handle.write("band,vtune_v,f_ghz\n")
+        for band in BANDS:
+            for vtune in np.linspace(low, high, CURVE_POINTS):
+                handle.write(f"{band},{vtune:.4f},{fitted.frequency_hz(band, vtune) / 1e9:.5f}\n")
+
+
 def main():
     fitted = model.fit_from_env()
     folder = os.environ["SIGNOFF_DIR"]
@@ -72,6 +88,7 @@ def main():
         ends = fitted.tuning_ends_hz(band)
         emit(f"{band}_fmin_ghz", min(ends) / 1e9)
         emit(f"{band}_fmax_ghz", max(ends) / 1e9)
+    write_curves(fitted, os.path.join(folder, CURVES))
 
     # agreement with the transistors
     predicted = fitted.frequency_hz(AGREEMENT_BAND, AGREEMENT_VTUNE)

@@ -70,8 +70,22 @@ def printed_typ(folder, figure):
     return None
 
 
+def margin(row, worst):
+    """Distance of the worst figure inside its nearer limit; negative where it misses."""
+    try:
+        value = float(worst)
+    except (TypeError, ValueError):
+        return "-"
+    room = []
+    if "min" in row:
+        room.append(value - row["min"])
+    if "max" in row:
+        room.append(row["max"] - value)
+    return f"{min(room):.4g}" if room else "-"
+
+
 def lines_for(rows, table, typ, names):
-    """Name, limit, typical, worst with its corner, status, for each row."""
+    """Name, limit, typical, worst with its corner, margin, status, for each row."""
     out = []
     for name in names:
         row = rows[name]
@@ -85,21 +99,21 @@ def lines_for(rows, table, typ, names):
         out.append((name, entry["Limit"] + (f" {unit}" if unit else ""),
                     "-" if value is None else f"{value:.4g}",
                     f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "-",
-                    entry["Status"]))
+                    margin(row, entry["Worst"]), entry["Status"]))
     return out
 
 
 def markdown(label, lines):
-    text = [f"From {label}. Worst is over every corner and sample that the row is judged at.", "",
-            "| Row | Limit | typ | Worst (where) | Status |", "|---|---|---|---|---|"]
+    text = [f"From {label}. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.", "",
+            "| Row | Limit | typ | Worst (where) | Margin | Status |", "|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(text)
 
 
 def restructured(label, lines):
-    text = [f"From {label}. Worst is over every corner and sample that the row is judged at.", "",
-            ".. list-table::", "   :header-rows: 1", "   :widths: 18 22 10 22 28", "",
-            "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Status"]
+    text = [f"From {label}. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 18 20 10 20 10 22", "",
+            "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Margin", "     - Status"]
     for line in lines:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]
