@@ -209,297 +209,390 @@ sign-off pending list says which corner and why.
 
 .. results-begin
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 15471c2, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 4c76037, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 10 22 28
+   :widths: 18 20 10 20 10 22
 
    * - Row
      - Limit
      - typ
      - Worst (where)
+     - Margin
      - Status
    * - low_band_bottom
      - at most 18.2 GHz
-     - 17.91
-     - 17.992 (fast)
+     - 17.93
+     - 18.022 (fast)
+     - 0.178
      - met on the schematic
    * - low_band_top
      - at least 18.8 GHz
      - 19.3
-     - 18.992 (slow)
+     - 18.988 (slow)
+     - 0.188
      - met on the schematic
    * - mid_band_bottom
      - at most 23.5 GHz
      - 23.17
-     - 23.358 (fast)
+     - 23.352 (fast)
+     - 0.148
      - met on the schematic
    * - mid_band_top
      - at least 24.3 GHz
-     - 24.91
-     - 24.464 (slow)
+     - 24.9
+     - 24.454 (slow)
+     - 0.154
      - met on the schematic
    * - high_band_bottom
      - at most 34.3 GHz
      - 33.69
-     - 34.001 (fast)
+     - 33.99 (fast)
+     - 0.31
      - met on the schematic
    * - high_band_top
      - at least 35.2 GHz
      - 36.16
-     - 35.517 (slow)
+     - 35.512 (slow)
+     - 0.312
      - met on the schematic
    * - mid_band_bottom_stretch
      - at most 23 GHz
      - 23.17
-     - 23.358 (fast)
+     - 23.352 (fast)
+     - -0.352
      - missed on the schematic (stretch)
    * - mid_band_top_stretch
      - at least 24.5 GHz
-     - 24.91
-     - 24.464 (slow)
+     - 24.9
+     - 24.454 (slow)
+     - -0.046
      - missed on the schematic (stretch)
    * - startup_low
      - at least 300 mV
-     - 662.4
-     - 512.8 (slow_cold)
+     - 671.5
+     - 507.83 (slow_cold)
+     - 207.8
      - met on the schematic
    * - startup_mid
      - at least 300 mV
-     - 681.6
-     - 530.93 (slow_cold)
+     - 682.6
+     - 518.19 (slow_cold)
+     - 218.2
      - met on the schematic
    * - startup_high
      - at least 300 mV
-     - 692.8
-     - 506.11 (slow)
+     - 691.8
+     - 498.86 (slow)
+     - 198.9
      - met on the schematic
    * - startup_mid_mismatch
      - at least 300 mV
-     - 681.6
-     - 653.64 (typ sample 5)
+     - 682.6
+     - 664.5 (typ sample 6)
+     - 364.5
      - met on the schematic
    * - vce_low
      - at most 1.6 V
-     - 1.033
-     - 1.0992 (fast)
+     - 1.038
+     - 1.104 (fast)
+     - 0.496
      - met on the schematic
    * - vce_mid
      - at most 1.6 V
-     - 1.084
-     - 1.1425 (fast)
+     - 1.08
+     - 1.145 (fast)
+     - 0.455
      - met on the schematic
    * - vce_high
      - at most 1.6 V
-     - 1.164
-     - 1.2498 (fast)
+     - 1.152
+     - 1.2277 (fast)
+     - 0.3723
      - met on the schematic
    * - core_current
      - at most 10 mA
-     - 8.046
-     - 8.0464 (typ)
+     - 8.048
+     - 8.048 (typ)
+     - 1.952
      - met on the schematic
    * - divider_ratio
      - at least 256, at most 256 cycles
      - 256
      - 256 (typ)
+     - 0
      - met on the schematic
    * - divider_ratio_mismatch
      - at least 256, at most 256 cycles
      - 256
      - 256 (typ sample 1)
+     - 0
      - met on the schematic
    * - phase_noise
      - at most -92 dBc/Hz
-     - -
-     - -
-     - not measured
+     - -98.28
+     - -97.186 (slow)
+     - 5.186
+     - met
    * - phase_noise_stretch
      - at most -98 dBc/Hz
-     - -
-     - -
-     - not measured (stretch)
+     - -98.28
+     - -98.281 (typ)
+     - 0.281
+     - met (stretch)
    * - model_agreement
      - at most 2 %
-     - -
-     - -
-     - not measured
+     - 0.01323
+     - 0.072693 (slow)
+     - 1.927
+     - met
    * - function_typ
      - at least 1, at most 1 edges
      - 1
      - 1 (typ)
+     - 0
      - met on the schematic
    * - function
      - at least 1, at most 1 edges
      - 1
      - 1 (typ)
+     - 0
      - met on the schematic
    * - counter_low
      - at most 1 counts
-     - -
-     - -
-     - not measured
+     - 0.4703
+     - 0.4703 (typ)
+     - 0.5297
+     - met
    * - counter_mid
      - at most 1 counts
-     - -
-     - -
-     - not measured
+     - 0.4589
+     - 0.4589 (typ)
+     - 0.5411
+     - met
    * - counter_high
      - at most 1 counts
-     - -
-     - -
-     - not measured
+     - 0.7341
+     - 0.7341 (typ)
+     - 0.2659
+     - met
    * - logic_bench
      - at most 0 failures
-     - -
-     - -
-     - not measured
+     - 0
+     - 0 (typ)
+     - 0
+     - met
    * - logic_reset
      - at most 0 outputs
-     - -
-     - -
-     - not measured
+     - 0
+     - 0 (typ)
+     - 0
+     - met
    * - flow_route
      - at most 0 violations
-     - -
-     - -
-     - not measured
+     - 0
+     - 0 (typ)
+     - 0
+     - met
    * - flow_derate
      - at least 5 %
-     - -
-     - -
-     - not measured
+     - 5
+     - 5 (typ)
+     - 0
+     - met
    * - flow_setup_slow
      - at least 0 ns
-     - -
-     - -
-     - not measured
+     - 2.795
+     - 2.7954 (typ)
+     - 2.795
+     - met
    * - flow_hold_slow
      - at least 0 ns
-     - -
-     - -
-     - not measured
+     - 0.2539
+     - 0.2539 (typ)
+     - 0.2539
+     - met
    * - flow_setup_fast
      - at least 0 ns
-     - -
-     - -
-     - not measured
+     - 4.814
+     - 4.814 (typ)
+     - 4.814
+     - met
    * - flow_hold_fast
      - at least 0 ns
-     - -
-     - -
-     - not measured
+     - 0.1058
+     - 0.1058 (typ)
+     - 0.1058
+     - met
    * - cores_startup_mid
      - at least 300 mV
-     - 687.6
-     - 545.52 (slow_cold)
+     - 690.6
+     - 545.25 (slow_cold)
+     - 245.2
      - met
    * - coil_l_low
      - at least 310.56, at most 316.84 pH
      - 313.7
      - 313.74 (typ)
+     - 3.1
      - met
    * - coil_l_mid
      - at least 184.83, at most 188.57 pH
      - 186.7
      - 186.72 (typ)
+     - 1.85
      - met
    * - coil_l_high
      - at least 85.54, at most 87.26 pH
      - 86.36
      - 86.358 (typ)
+     - 0.818
      - met
    * - coil_q_low
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
+     - 0.6
      - met
    * - coil_q_mid
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
+     - 0.6
      - met
    * - coil_q_high
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
+     - 0.6
      - met
    * - varactor_q_high
      - at least 25
      - 9.972
      - 9.6221 (fast)
+     - -15.38
      - missed on the schematic
    * - varactor_layout_q
      - at least 0.9, at most 1.2
-     - 1.108
-     - 1.1106 (slow)
+     - 1.107
+     - 1.1098 (slow)
+     - 0.0902
      - met
    * - bias_line_drop
      - at most 30 mV
      - 0.9816
-     - 3.7124 (slow)
+     - 3.7125 (slow)
+     - 26.29
      - met on the schematic
    * - bias_tail_low
      - at least 0.15 V
      - 0.3635
      - 0.25015 (slow_cold)
+     - 0.1001
      - met on the schematic
    * - bias_tail_mid
      - at least 0.15 V
      - 0.3508
      - 0.24029 (slow_cold)
+     - 0.09029
      - met on the schematic
    * - bias_tail_high
      - at least 0.15 V
      - 0.3208
-     - 0.21699 (slow_cold)
+     - 0.217 (slow_cold)
+     - 0.067
      - met on the schematic
    * - divider_input_low
      - at least 150 mV
-     - 695.4
-     - 480.96 (slow_cold)
+     - 686.1
+     - 463.36 (slow_cold)
+     - 313.4
      - met on the schematic
    * - divider_input_mid
      - at least 150 mV
-     - 668.6
-     - 454.99 (slow_cold)
+     - 661.1
+     - 441.32 (slow_cold)
+     - 291.3
      - met on the schematic
    * - divider_input_high
      - at least 150 mV
-     - 581.3
-     - 382.85 (slow_cold)
+     - 581.1
+     - 373.46 (slow_cold)
+     - 223.5
      - met on the schematic
    * - buffer_gain_16g
      - at least 2.5
-     - 9.209
-     - 5.9884 (slow)
+     - 8.978
+     - 5.9386 (slow)
+     - 3.439
      - met on the schematic
    * - buffer_gain_41g
      - at least 2.5
-     - 5.476
-     - 2.5439 (slow)
+     - 5.505
+     - 2.6276 (slow)
+     - 0.1276
      - met on the schematic
    * - divider_start_18g2
      - at least 128, at most 128 cycles
      - 128
      - 128 (typ)
+     - 0
      - met on the schematic
    * - divider_start_36g
      - at least 128, at most 128 cycles
      - 128
      - 128 (typ)
+     - 0
      - met on the schematic
    * - divider_idle
      - at most 0 edges
      - 0
      - 0 (typ)
+     - 0
      - met on the schematic
    * - test_current
      - at most 30 mA
-     - 23.34
-     - 28.861 (fast)
+     - 23.57
+     - 28.992 (fast)
+     - 1.008
      - met on the schematic
+   * - model_low_bottom
+     - at most 18.2 GHz
+     - 17.94
+     - 18.011 (fast)
+     - 0.189
+     - met
+   * - model_low_top
+     - at least 18.8 GHz
+     - 19.28
+     - 19.003 (slow)
+     - 0.203
+     - met
+   * - model_mid_bottom
+     - at most 23.5 GHz
+     - 23.19
+     - 23.327 (fast)
+     - 0.173
+     - met
+   * - model_mid_top
+     - at least 24.3 GHz
+     - 24.92
+     - 24.504 (slow)
+     - 0.204
+     - met
+   * - model_high_bottom
+     - at most 34.3 GHz
+     - 33.73
+     - 33.937 (fast)
+     - 0.363
+     - met
+   * - model_high_top
+     - at least 35.2 GHz
+     - 36.18
+     - 35.592 (slow)
+     - 0.392
+     - met
 
 .. results-end
 
@@ -636,10 +729,11 @@ of 0, 50 or 100 mV, with tst rising 3.5 ns after the release, or with vtest
 
 The least divider-input amplitude from which the chain divides 36 GHz by
 exactly 256 is given below, from a sweep of 60 to 150 mV peak between inp and
-inn (make div_sensitivity, 2026-12-24, on the divider of commit 15471c2). At slow
-120 mV reads 232 cycles. Slow is where the detector trips highest (review of
-the redesigned input detection) and the latches have the least loop gain
-(design failures, entry 41).
+inn (make div_sensitivity, 2026-12-24, on the divider of commit 4c76037). The
+least amplitudes equal those of commit 15471c2, before the arm timer and
+the latched release. At slow 120 mV gives no ratio. Slow is where the detector
+trips highest (review of the redesigned input detection) and the latches have
+the least loop gain (design failures, entry 41).
 
 .. list-table::
    :header-rows: 1

@@ -69,8 +69,8 @@ CI, described in the SIBRO recorded verification.
      - div_clk timed at 6.2 ns, buffer and divider budgeted for 16 to 41 GHz,
        17-bit count.
      - make div_range (16 and 41 GHz), and the flow bench with div_clk at
-       6.2 ns (SIBRO datasheet, section 8). The counter's 65,535-cycle cases are
-       pending.
+       6.2 ns (SIBRO datasheet, section 8). The counter's testbench reads a
+       65,535-cycle gate at 16.3 and 39.4 GHz without a wrap.
    * - 5
      - Base line and tail do not fit under vdd at slow_cold
      - Vbe of 0.98 V plus 0.15 V of tail leaves 10 mV at 1.14 V, so the tail
@@ -126,7 +126,8 @@ CI, described in the SIBRO recorded verification.
      - Every varactor is a plainly named instance with rfmode=1 on it. The step
        that puts rfmode=1 back after extraction, fails on any varactor without
        it and compares extracted and schematic Q is part of the drawn core.
-     - pending with the drawn core.
+     - layout/rfmode.py, which fails on a varactor finger without rfmode=1,
+       and the varactor_layout row (extracted against schematic Q).
 
 3 Review of the first cut
 =========================
@@ -212,7 +213,8 @@ planned after the first cut looked for what that work would leave broken.
      - Own rows on the model's tuning-end frequencies against the band
        windows at every corner, and the model-moving fault named on one of
        them.
-     - The model bench and its fault, pending.
+     - The model bench, its rows model_low_bottom to model_high_top and the
+       fault coarse_half_size, caught by model_low_bottom in CI.
    * - 18
      - Trimmed tank benches would lose the band decoder
      - With sel driven directly, a decoder that swaps codes 01 and 10 passes
@@ -222,8 +224,8 @@ planned after the first cut looked for what that work would leave broken.
      - The tank benches keep selecting the band through sibro_ctrl in
        d_cosim, and the counter's bench checks sel, tst and div_rst for every
        band code.
-     - osc_*, tune_* and idd select through sibro_ctrl. The counter's bench is
-       pending.
+     - osc_*, tune_* and idd select through sibro_ctrl, and the counter's
+       testbench checks sel, tst and div_rst for all four band codes.
    * - 19
      - CI budget leaves no room for the model and flow
      - The corners at 150 CPU minutes leave nothing for the model bench at
@@ -328,7 +330,9 @@ corners were not run.
      - A thick-oxide nMOS follower sits 0.95 to 1.03 V below vtest, under
        the clock highs (design failures, entry 45). The npn13G2 diode stays
        biased at 25 uA, and a thick-oxide pMOS passes its level to the line.
-     - supply_order, not rerun, pending (hold_follower_vce).
+     - make supply_order (commit 86a4d8e): the hold-line npn see only their
+       Vbe, but stage 2's clock follower reaches 1.70 V at typ and 1.86 V at
+       fast, pending (divider_npn_vce).
    * - 28
      - Thin-oxide replica drain above the core supply
      - The drain of xmnt settles at 1.38 to 1.65 V and peaks at 2.18 V with
@@ -336,8 +340,9 @@ corners were not run.
      - moderate
      - A thick-oxide cascode xmct on xmnt, its gate two thick-oxide Vgs
        above ground.
-     - Detector runs at typ (drain at 0.76 V). supply_order not rerun,
-       pending (bias_replica_overstress).
+     - DC runs of the input section at four corners (drain at 0.72 to
+       0.87 V). supply_order does not probe a MOS drain, pending
+       (bias_replica_overstress).
    * - 29
      - No hysteresis in the release
      - At slow g takes about 1.1 ns from 0.3 to 2 V. Noise near the

@@ -161,17 +161,17 @@ corners, for a change to the test path, and writes runs/crossings_divider.txt.
 
 Every figure below is from the schematic netlists, in the record that its
 target wrote at the commit and on the date that the record's first line
-names. The supply-order, band-change and crossing records were made before the
-divider's rework, and their divider figures are of the earlier cut.
-A row that gave no value failed.
+names. A row that gave no value failed.
 
 7.1 Divider over the tuning range
 ---------------------------------
 
-The divider's ratio from make div_range (commit f9a325b, 15.3 CPU minutes) is
-given below. At commit ca19f7f, before the divider's rework (design failures,
-entries 41 and 42), stage 1 was never released at slow and both runs there
-gave no value.
+The divider's ratio from make div_range (commit 4c76037, 18.2 CPU minutes) is
+given below. At slow and 41 GHz stage 1 was released only about 295 input
+cycles after the reset release, because the input detector trips slowly near
+its threshold at 125 C, so the run of 500 cycles held a single div_clk rise
+and gave no ratio. At commit f9a325b, before the arm timer and the latched
+release, every corner read 256.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ gave no value.
      - PASS
    * - slow
      - 256
-     - 256
-     - PASS
+     - no value
+     - FAIL, late release
    * - slow_cold
      - 256
      - 256
@@ -200,15 +200,13 @@ gave no value.
 7.2 Chain behind a 300 mV tank
 ------------------------------
 
-The chain was rerun after the divider's rework, with the four corners of make
-chain started at once (commit 15471c2, 114.6 CPU minutes). At typ, slow_cold
-and fast ngspice had not finished its iref search and final run within the
-30-minute time-out of signoff sim, so those corners gave no value. At slow,
-where the earlier cut gave no div_clk edge, the chain divided by 256, but the
-search stopped at 74.0 uA with the tank at 354.1 mV and 406.6 mV at the
-divider, outside the 290 to 310 mV window.
-
-At commit ca19f7f, before the rework, the search reached the figures below.
+make chain (commit 4c76037, 106.0 CPU minutes, the four corners side by side)
+searched iref in four steps at a reltol of 1e-3 and ran the chain behind the
+tank that the search reached. At slow the search ended at 286.9 mV, just
+outside its 290 to 310 mV window, and the chain divided by 256. At slow_cold
+stage 1 was never released in the 14 ns after the reset release, with 361 mV
+at the divider, so that corner gave no ratio. The cause is not yet known, and
+signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -220,39 +218,41 @@ At commit ca19f7f, before the rework, the search reached the figures below.
      - Ratio
      - Result
    * - typ
-     - 59.3 uA
-     - 298.9 mV
-     - 310.7 mV
+     - 45.8 uA
+     - 299.1 mV
+     - 525.7 mV
      - 256
      - PASS
    * - slow
-     - 80.1 uA
-     - 297.2 mV
-     - 222.8 mV
-     - no value
-     - FAIL, no div_clk edge (failure 29)
+     - 66.1 uA
+     - 286.9 mV
+     - 369.7 mV
+     - 256
+     - FAIL, tank below 290 mV
    * - slow_cold
-     - 73.3 uA
-     - 306.0 mV
-     - 243.9 mV
-     - 256
-     - PASS
+     - 59.9 uA
+     - 306.4 mV
+     - 361.0 mV
+     - no value
+     - FAIL, stage 1 never released
    * - fast
-     - 45.1 uA
-     - 299.7 mV
-     - 378.1 mV
+     - 31.6 uA
+     - 299.8 mV
+     - 615.7 mV
      - 256
      - PASS
-
-Those corners took 13 to 22 CPU minutes each.
 
 7.3 Supply order
 ----------------
 
 The largest stresses and the div_clk figures from make supply_order (commit
-fc6e07f, 45.8 CPU minutes) are given below. div_clk without vtest stayed below
+86a4d8e, 46.6 CPU minutes) are given below. div_clk without vtest stayed below
 0.05% of vdd at every corner, and it gave no edge while the chain was idle or
-vtest was absent in either order.
+vtest was absent in the orders that ran. The hold-line npn13G2 now see only
+their Vbe, and the largest npn13G2 Vce is that of stage 2's clock follower
+(xdiv.xs2.xq2). At fast the npn13G2v reset devices of stage 1 reach 2.21 V.
+The vtest-first run at slow stopped at 1.011 us on a timestep too small. The
+earlier record (commit fc6e07f) read 2.33 to 2.86 V on the hold followers.
 
 .. list-table::
    :header-rows: 1
@@ -266,104 +266,68 @@ vtest was absent in either order.
      - Result
    * - typ
      - vdd first
-     - 1.441 V
-     - 2.567 V
-     - 1.846 V
+     - 1.396 V
+     - 1.695 V
+     - 1.930 V
      - 0
      - FAIL, Vce
    * - typ
      - vtest first
-     - 1.441 V
-     - 2.566 V
-     - 1.848 V
+     - 1.410 V
+     - 1.697 V
+     - 1.926 V
      - 0
      - FAIL, Vce
    * - slow
      - vdd first
+     - 1.285 V
+     - 1.380 V
+     - 1.721 V
+     - 0
+     - PASS
+   * - slow
+     - vtest first
+     - -
+     - -
+     - -
+     - -
+     - no value, timestep too small
+   * - slow_cold
+     - vdd first
+     - 1.318 V
+     - 1.460 V
+     - 1.913 V
+     - 0
+     - PASS
+   * - slow_cold
+     - vtest first
+     - 1.353 V
      - 1.458 V
-     - 2.335 V
-     - 1.562 V
+     - 1.912 V
      - 0
-     - FAIL, Vce
-   * - slow
-     - vtest first
-     - 1.459 V
-     - 2.327 V
-     - 1.562 V
-     - 0
-     - FAIL, Vce
-   * - slow_cold
-     - vdd first
-     - 1.386 V
-     - 2.326 V
-     - 1.843 V
-     - 0
-     - FAIL, Vce
-   * - slow_cold
-     - vtest first
-     - 1.386 V
-     - 2.329 V
-     - 1.846 V
-     - 0
-     - FAIL, Vce
+     - PASS
    * - fast
      - vdd first
-     - 1.420 V
-     - 2.853 V
-     - 2.029 V
+     - 1.492 V
+     - 1.858 V
+     - 2.208 V
      - 0
      - FAIL, Vce
    * - fast
      - vtest first
-     - 1.504 V
-     - 2.865 V
-     - 2.030 V
+     - 1.510 V
+     - 1.861 V
+     - 2.201 V
      - 0
      - FAIL, Vce
-
-The largest gate voltage is in the divider's input section (xmnt, and xis1 at
-fast with vtest first), below the 1.65 V limit. The largest Vce is on the
-hold-line followers xqy and xqy1 at every corner (failure 25), so the Vce rows
-still fail. The next largest npn13G2 Vce is on the stage-1 clock follower
-xs1.xq2, which reaches 1.641 V at fast with vtest first and 1.591 V with vdd
-first, when the buffer's full output swing pulls its base about 0.8 V below
-vtest as the tank starts (failure 40).
-
-The test path's own figures, read from the same runs, are given below. The
-converter column is the largest thin-oxide gate voltage in sibro_cml2cmos, the
-buffer column the largest npn13G2 Vce in sibro_buffer, and the delay runs from
-tst rising through vdd/2 with vdd up to the converter's enable.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Converter gate
-     - Buffer Vce
-     - Enable delay
-   * - typ
-     - 1.253 V (xm23, vdd first)
-     - 1.346 V (xq6, vdd first)
-     - 3.2 ns
-   * - slow
-     - 1.165 V (xm23, vdd first)
-     - 1.239 V (xq5, vdd first)
-     - 4.5 ns
-   * - slow_cold
-     - 1.219 V (xm31, vtest first)
-     - 1.451 V (xq6, vdd first)
-     - 5.0 ns
-   * - fast
-     - 1.397 V (xm23, vdd first)
-     - 1.409 V (xq6, vdd first)
-     - 2.5 ns
 
 7.4 Band change
 ---------------
 
 The start times and the new band's amplitude 6 to 8 ns after each change from
-make band_change (commit ca19f7f, 16.9 CPU minutes) are given below. The old
-mode's residue was below 1 nV at every change, and every row passed.
+make band_change (commit 4c76037, 19.8 CPU minutes) are given below. The old
+mode's residue was at most 0.98 mV at every change against 30 mV, and every
+row passed.
 
 .. list-table::
    :header-rows: 1
@@ -371,37 +335,45 @@ mode's residue was below 1 nV at every change, and every row passed.
    * - Corner
      - Change
      - Start
-     - New amplitude
+     - Amplitude
    * - typ
      - low to mid
-     - 1.96 ns
-     - 593 mV
+     - 2.17 ns
+     - 693 mV
    * - typ
      - mid to high
-     - 3.03 ns
-     - 517 mV
+     - 3.26 ns
+     - 709 mV
    * - typ
      - high to low
-     - 1.78 ns
-     - 596 mV
+     - 1.94 ns
+     - 680 mV
    * - slow_cold
      - low to mid
-     - 3.76 ns
-     - 505 mV
+     - 4.13 ns
+     - 583 mV
    * - slow_cold
      - mid to high
-     - 5.26 ns
-     - 457 mV
+     - 5.07 ns
+     - 605 mV
    * - slow_cold
      - high to low
-     - 3.46 ns
-     - 499 mV
+     - 3.68 ns
+     - 563 mV
 
 7.5 Crossing corners
 --------------------
 
-make crossings (commit ca19f7f, 49.2 CPU minutes) judged 60 rows, 20 at each
-corner. The rows that missed are given below. Every other row met its limit.
+make crossings (commit 4c76037, 15.0 CPU minutes) judged 20 rows at each of
+the three crossing corners, and 47 of the 60 were met. The rows that missed or
+gave no value are given below. make crossings_divider runs the buffer and
+divider benches alone (commit 4c76037, 12.0 CPU minutes) and gave the same
+figures for them. The divider now divides by 256 at fast_hot_low, where the
+earlier cut gave no edge, but its first edge there comes 88 cycles after stage
+1's first toggle instead of 128, and at slow_bcs a later stage still toggles
+out of turn. The osc_mid run at fast_wcs stopped on a timestep too small at
+the end of the rst_n edge. The osc_mid bench gave 725 mV at fast_hot_low and
+531 mV at slow_bcs, with the divider input at 492 mV or more.
 
 .. list-table::
    :header-rows: 1
@@ -410,59 +382,18 @@ corner. The rows that missed are given below. Every other row met its limit.
      - Row
      - Figure
    * - fast_hot_low
-     - divider_ratio, divider_start_18g2, divider_start_36g, divider_idle
-     - no value, div_clk never rises (failure 29)
-   * - fast_hot_low
-     - varactor_q_high
-     - 9.75 (at least 25, as at every corner)
-   * - fast_hot_low
-     - bias_line_drop
-     - 0.83 mV, not judged by signoff
+     - divider_start_18g2, divider_start_36g
+     - 88 cycles (128 wanted)
    * - slow_bcs
      - divider_ratio, divider_start_18g2, divider_start_36g, divider_idle
-     - no value, stage 1 never toggles (failure 29)
-   * - slow_bcs
-     - varactor_q_high
-     - 10.34
+     - no value, stage 6 or 8 toggles out of turn
    * - slow_bcs
      - buffer_gain_41g
-     - 1.42 (failure 30)
+     - 2.20 (at least 2.5)
    * - fast_wcs
+     - startup_mid, vce_mid, divider_input_mid
+     - no value, timestep too small at 4.5 ns
+   * - every corner
      - varactor_q_high
-     - 9.76
-   * - fast_wcs
-     - bias_line_drop
-     - 0.20 mV, not judged by signoff
+     - 9.61 to 10.19 (at least 25, out of reach)
 
-signoff does not judge bias_line_drop where the bench prints a drop below
-1 mV, because it takes such a figure for one printed without its prefix. Both
-figures meet 30 mV. The osc_mid bench gave 642 mV at fast_hot_low, 506 mV at
-slow_bcs and 715 mV at fast_wcs, with the divider input at 238 mV or more.
-
-7.6 Divider and buffer at the crossing corners
-----------------------------------------------
-
-make crossings_divider (commit 15471c2, after the divider's rework) gave the
-rows below. The divider still fails at both 125 C corners with bcs resistors,
-where the latch swing is smallest, and the buffer's gain at 41 GHz at slow_bcs
-rose from 1.42 to 2.17 with the lighter load but stays below 2.5. At fast_wcs
-div_start stopped in the supply ramp on a timestep too small. Every miss is
-listed in the sign-off pending list.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Met
-     - Missed or no value
-   * - fast_hot_low
-     - buffer_gain_16g (7.56), buffer_gain_41g (4.86), divider_start_18g2,
-       divider_idle
-     - divider_ratio (no value), divider_start_36g (4 cycles)
-   * - slow_bcs
-     - buffer_gain_16g (4.79)
-     - buffer_gain_41g (2.17), divider_ratio, divider_start_18g2,
-       divider_start_36g, divider_idle (no value)
-   * - fast_wcs
-     - divider_ratio (256), buffer_gain_16g (15.5), buffer_gain_41g (10.7)
-     - divider_start_18g2, divider_start_36g, divider_idle (no value)

@@ -39,68 +39,67 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 15471c2, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 4c76037, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
-| Row | Limit | typ | Worst (where) | Status |
-|---|---|---|---|---|
-| low_band_bottom | at most 18.2 GHz | 17.91 | 17.992 (fast) | met on the schematic |
-| low_band_top | at least 18.8 GHz | 19.3 | 18.992 (slow) | met on the schematic |
-| mid_band_bottom | at most 23.5 GHz | 23.17 | 23.358 (fast) | met on the schematic |
-| mid_band_top | at least 24.3 GHz | 24.91 | 24.464 (slow) | met on the schematic |
-| high_band_bottom | at most 34.3 GHz | 33.69 | 34.001 (fast) | met on the schematic |
-| high_band_top | at least 35.2 GHz | 36.16 | 35.517 (slow) | met on the schematic |
-| mid_band_bottom_stretch | at most 23 GHz | 23.17 | 23.358 (fast) | missed on the schematic (stretch) |
-| mid_band_top_stretch | at least 24.5 GHz | 24.91 | 24.464 (slow) | missed on the schematic (stretch) |
-| startup_low | at least 300 mV | 662.4 | 512.8 (slow_cold) | met on the schematic |
-| startup_mid | at least 300 mV | 681.6 | 530.93 (slow_cold) | met on the schematic |
-| startup_high | at least 300 mV | 692.8 | 506.11 (slow) | met on the schematic |
-| startup_mid_mismatch | at least 300 mV | 681.6 | 653.64 (typ sample 5) | met on the schematic |
-| vce_low | at most 1.6 V | 1.033 | 1.0992 (fast) | met on the schematic |
-| vce_mid | at most 1.6 V | 1.084 | 1.1425 (fast) | met on the schematic |
-| vce_high | at most 1.6 V | 1.164 | 1.2498 (fast) | met on the schematic |
-| core_current | at most 10 mA | 8.046 | 8.0464 (typ) | met on the schematic |
-| divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | met on the schematic |
-| divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | met on the schematic |
-| phase_noise | at most -92 dBc/Hz | - | - | not measured |
-| phase_noise_stretch | at most -98 dBc/Hz | - | - | not measured (stretch) |
-| model_agreement | at most 2 % | - | - | not measured |
-| function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
-| function | at least 1, at most 1 edges | 1 | 1 (typ) | met on the schematic |
-| counter_low | at most 1 counts | - | - | not measured |
-| counter_mid | at most 1 counts | - | - | not measured |
-| counter_high | at most 1 counts | - | - | not measured |
-| logic_bench | at most 0 failures | - | - | not measured |
-| logic_reset | at most 0 outputs | - | - | not measured |
-| flow_route | at most 0 violations | - | - | not measured |
-| flow_derate | at least 5 % | - | - | not measured |
-| flow_setup_slow | at least 0 ns | - | - | not measured |
-| flow_hold_slow | at least 0 ns | - | - | not measured |
-| flow_setup_fast | at least 0 ns | - | - | not measured |
-| flow_hold_fast | at least 0 ns | - | - | not measured |
-| cores_startup_mid | at least 300 mV | 687.6 | 545.52 (slow_cold) | met |
+| Row | Limit | typ | Worst (where) | Margin | Status |
+|---|---|---|---|---|---|
+| low_band_bottom | at most 18.2 GHz | 17.93 | 18.022 (fast) | 0.178 | met on the schematic |
+| low_band_top | at least 18.8 GHz | 19.3 | 18.988 (slow) | 0.188 | met on the schematic |
+| mid_band_bottom | at most 23.5 GHz | 23.17 | 23.352 (fast) | 0.148 | met on the schematic |
+| mid_band_top | at least 24.3 GHz | 24.9 | 24.454 (slow) | 0.154 | met on the schematic |
+| high_band_bottom | at most 34.3 GHz | 33.69 | 33.99 (fast) | 0.31 | met on the schematic |
+| high_band_top | at least 35.2 GHz | 36.16 | 35.512 (slow) | 0.312 | met on the schematic |
+| mid_band_bottom_stretch | at most 23 GHz | 23.17 | 23.352 (fast) | -0.352 | missed on the schematic (stretch) |
+| mid_band_top_stretch | at least 24.5 GHz | 24.9 | 24.454 (slow) | -0.046 | missed on the schematic (stretch) |
+| startup_low | at least 300 mV | 671.5 | 507.83 (slow_cold) | 207.8 | met on the schematic |
+| startup_mid | at least 300 mV | 682.6 | 518.19 (slow_cold) | 218.2 | met on the schematic |
+| startup_high | at least 300 mV | 691.8 | 498.86 (slow) | 198.9 | met on the schematic |
+| startup_mid_mismatch | at least 300 mV | 682.6 | 664.5 (typ sample 6) | 364.5 | met on the schematic |
+| vce_low | at most 1.6 V | 1.038 | 1.104 (fast) | 0.496 | met on the schematic |
+| vce_mid | at most 1.6 V | 1.08 | 1.145 (fast) | 0.455 | met on the schematic |
+| vce_high | at most 1.6 V | 1.152 | 1.2277 (fast) | 0.3723 | met on the schematic |
+| core_current | at most 10 mA | 8.048 | 8.048 (typ) | 1.952 | met on the schematic |
+| divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | 0 | met on the schematic |
+| divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | 0 | met on the schematic |
+| phase_noise | at most -92 dBc/Hz | -98.28 | -97.186 (slow) | 5.186 | met |
+| phase_noise_stretch | at most -98 dBc/Hz | -98.28 | -98.281 (typ) | 0.281 | met (stretch) |
+| model_agreement | at most 2 % | 0.01323 | 0.072693 (slow) | 1.927 | met |
+| function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | met on the schematic |
+| function | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | met on the schematic |
+| counter_low | at most 1 counts | 0.4703 | 0.4703 (typ) | 0.5297 | met |
+| counter_mid | at most 1 counts | 0.4589 | 0.4589 (typ) | 0.5411 | met |
+| counter_high | at most 1 counts | 0.7341 | 0.7341 (typ) | 0.2659 | met |
+| logic_bench | at most 0 failures | 0 | 0 (typ) | 0 | met |
+| logic_reset | at most 0 outputs | 0 | 0 (typ) | 0 | met |
+| flow_route | at most 0 violations | 0 | 0 (typ) | 0 | met |
+| flow_derate | at least 5 % | 5 | 5 (typ) | 0 | met |
+| flow_setup_slow | at least 0 ns | 2.795 | 2.7954 (typ) | 2.795 | met |
+| flow_hold_slow | at least 0 ns | 0.2539 | 0.2539 (typ) | 0.2539 | met |
+| flow_setup_fast | at least 0 ns | 4.814 | 4.814 (typ) | 4.814 | met |
+| flow_hold_fast | at least 0 ns | 0.1058 | 0.1058 (typ) | 0.1058 | met |
+| cores_startup_mid | at least 300 mV | 690.6 | 545.25 (slow_cold) | 245.2 | met |
 
 <!-- results-end -->
 
-A row that reads "not measured" has a corner at which its bench gave no
-figure; signoff/pending says which corner and why. The tables are written by
-`python3 -m sibro.results LABEL SPEC_FOLDER...` from the spec folders of the
-two sign-off runs, and the README's holds every locked row. The
-datasheet (doc/datasheet.rst) gives the pins, the band table and every row with
-the run that made it. Rows that are not met yet, and parts that are
-not built yet, are listed in signoff/pending. The model's rows (phase_noise,
-phase_noise_stretch and model_agreement) and its own tuning-end rows were
-built after the run above, and the datasheet's section 8 gives their figures
-from signoff sim of the model bench at each corner.
+The tables are written by `python3 -m sibro.results LABEL SPEC_FOLDER...` from
+the spec folders of the two sign-off runs, and the README's holds every locked
+row. The margin is the worst figure's distance inside the nearer limit. The
+datasheet (doc/datasheet.rst) gives the pins, the band table, the tuning
+curves and every row with the run that made it. Rows that are not met, and the
+project's own open findings, are listed in signoff/pending. In the run above
+every locked row is met at every corner and sample except the stretch rows,
+and the own row varactor_q_high stands out of reach with three recorded
+attempts (runs/varactor_q_high).
 
-The clean-clone `.ci/run` of commit 3202279, with an empty HOME on 8 cores,
-took 22.6 minutes and 131.0 CPU minutes (the user time of `time .ci/run`). It
-ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro, with the same
-tables as the run of commit 15471c2 above, whose circuit and benches are the
-same and which took 21.5 minutes and 123.4 CPU minutes. Summed over its runs,
-the whole-circuit bench takes the largest share, about 27 minutes of run time
-at its four corners, then the mid-band oscillator with its ten mismatch
-samples, about 21 minutes. The target of 110 CPU minutes is not met yet, and
-signoff/pending lists it.
+The clean-clone `.ci/run` of commit 4c76037, with an empty HOME on 8 cores,
+took 20.6 minutes and 106.1 CPU minutes (the user time of `time .ci/run`),
+with the recorded make targets running beside it at low priority. It ended
+SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro, with every planted
+fault caught: the bias-line gate, the half-size coarse varactor and the
+dropped Gray bit in sibro, and in sibro_cores a core's coupling group in its
+circuit and its base lines crossed in the layout. The run of
+commit 86a4d8e before it took 94.7 CPU minutes and stopped the whole-circuit
+bench at typ and fast on a timestep too small (design failures, entry 50).
 
 ## Use
 
