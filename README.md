@@ -97,9 +97,11 @@ with the recorded make targets running beside it at low priority. It ended
 SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro, with every planted
 fault caught: the bias-line gate, the half-size coarse varactor and the
 dropped Gray bit in sibro, and in sibro_cores a core's coupling group in its
-circuit and its base lines crossed in the layout. The run of
-commit 86a4d8e before it took 94.7 CPU minutes and stopped the whole-circuit
-bench at typ and fast on a timestep too small (design failures, entry 50).
+circuit and its base lines crossed in the layout. The same run of commit
+41bf627, which changes only documents and records, took 22.4 minutes and
+119.3 CPU minutes with the same verdicts and tables. Both are within the
+project's 150 CPU minutes, and the second is above the 110 that signoff/pending
+keeps as the target.
 
 ## Use
 
