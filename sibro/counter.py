@@ -9,12 +9,13 @@ import re
 import subprocess
 import sys
 
+from sibro import bands
 from sibro.measure import MeasureError, emit
 
 RTL = ["rtl/sibro_ctrl.sv"]
 TESTBENCHES = {"bench": "benches/counter_tb.sv", "reset": "benches/reset_tb.sv"}
 FOLDER = "build/counter"
-BANDS = ("low", "mid", "high")
+BANDS = tuple(bands.BANDS)
 
 FIGURES = {
     "bench": ("error_low_counts", "error_mid_counts", "error_high_counts", "failures", "checks"),

@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt
 
 from sibro.bands import BANDS, group_difference
 from sibro.rawfile import read_raw
+from sibro.results import printed_figure
 
 
 def system(raw_path, png_path, title=None):
@@ -48,12 +49,10 @@ CORNERS = ("typ", "slow", "slow_cold", "fast")
 
 
 def printed(path, name):
-    with open(path) as handle:
-        for line in handle:
-            key, sep, value = line.partition(" = ")
-            if sep and key.strip() == name:
-                return float(value)
-    raise SystemExit(f"plots: {path} prints no {name}")
+    value = printed_figure(path, name)
+    if value is None:
+        raise SystemExit(f"plots: {path} prints no {name}")
+    return value
 
 
 def tuning(model_folder, tune_folder, png_path, title=None):

@@ -55,6 +55,16 @@ def typ_values(folders):
     return values
 
 
+def printed_figure(path, name):
+    """The value of a 'name = number' line in a bench's log, or None."""
+    with open(path) as handle:
+        for line in handle:
+            key, sep, value = line.partition(" = ")
+            if sep and key.strip() == name:
+                return float(value.split()[0])
+    return None
+
+
 def printed_typ(folder, figure):
     """A figure as the typ run of its bench printed it, where values.csv has none."""
     bench, name = figure.split(".", 1)
@@ -62,11 +72,9 @@ def printed_typ(folder, figure):
         path = os.path.join(folder, bench, "typ", log)
         if not os.path.exists(path):
             continue
-        with open(path) as handle:
-            for line in handle:
-                key, sep, value = line.partition(" = ")
-                if sep and key.strip() == name:
-                    return float(value.split()[0])
+        value = printed_figure(path, name)
+        if value is not None:
+            return value
     return None
 
 

@@ -142,10 +142,12 @@ def full_toggles(t, signal, times):
     if times.size == 0:
         return times
     steady = np.percentile(np.abs(signal[t >= times[0]]), 90)
-    bounds = [t[0], *times, t[-1]]
+    # samples strictly between successive crossings, found once on the sorted time axis
+    firsts = np.searchsorted(t, [t[0], *times], side="right")
+    lasts = np.searchsorted(t, [*times, t[-1]], side="left")
     full = []
-    for start, end in zip(bounds[:-1], bounds[1:]):
-        segment = signal[(t > start) & (t < end)]
+    for first, last in zip(firsts, lasts):
+        segment = signal[first:last]
         full.append(segment.size > 0 and np.max(np.abs(segment)) >= TOGGLE_SWING * steady)
     return np.array([at for at, before, after in zip(times, full[:-1], full[1:]) if before and after])
 
