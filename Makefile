@@ -40,15 +40,28 @@ model: all extract
 
 netlists: $(NETLISTS)
 
-# the divide-by-2 netlists expand the latch below them
-build/xschem/sibro_div2.spice build/xschem/sibro_div2f.spice build/xschem/sibro_div2l.spice: \
-  xschem/sibro_latch.sch xschem/sibro_latch.sym
+# the divide-by-2 netlist expands the latch below it
+build/xschem/sibro_div2.spice: xschem/sibro_latch.sch xschem/sibro_latch.sym
+
+XSCHEM = PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+# xschem puts a cell's parameters on its .subckt line only where it expands
+# an instance of the cell's symbol, so a cell with a symbol is netlisted
+# through a one-instance wrapper, which is left as an empty subcircuit. xschem
+# exits 10 there, for the wrapper's unconnected pins.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	printf 'v {xschem version=3.4.7 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* \
+	  > build/xschem/$*_wrapper.sch
+	cd xschem && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o ../build/xschem -N $*.spice ../build/xschem/$*_wrapper.sch > ../build/xschem/$*.log 2>&1; \
+	  status=$$?; test $$status -eq 0 -o $$status -eq 10 || { cat ../build/xschem/$*.log; exit 1; }
+	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	cd xschem && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 

@@ -52,9 +52,9 @@ ikick  0 p1 pwl(0 0 3n 0 3.001n 10u 3.011n 10u 3.012n 0)
 .control
 set num_threads=1
 option method=gear
-save v(p1) v(p2) v(p3) v(p4)
+save v(p1) v(p2) v(p3) v(p4) v(vdd) v(sel_on)
 tran 1p 7n 0 1p
-write cores_mid.raw v(p1) v(p2) v(p3) v(p4)
+write cores_mid.raw v(p1) v(p2) v(p3) v(p4) v(vdd) v(sel_on)
 .endc
 
 .end

@@ -22,10 +22,13 @@ set num_threads=1
 * again and reads the steady swing about 1% low (osc_mid, typ).
 set xtrtol=7
 option method=gear reltol=1e-3
-tran 1p 7n 0 1p
+
+* The run stops two 0.5 ns windows and some margin after the tank's 90%
+* point, which comes latest at slow, near 6.0 ns.
+tran 1p 7.3n 0 1p
 write osc_high.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 + v(xdut.xvco.xcores.tail0) v(xdut.xvco.xcores.tail1) v(xdut.xvco.xcores.tail2)
-+ v(xdut.bufp) v(xdut.bufn)
++ v(xdut.bufp) v(xdut.bufn) v(vdd) v(band0) v(band1)
 .endc
 
 .end

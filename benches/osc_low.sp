@@ -22,10 +22,19 @@ set num_threads=1
 * again and reads the steady swing about 1% low (osc_mid, typ).
 set xtrtol=7
 option method=gear reltol=1e-3
+
+* At fast a step ended 21 fs short of the run's end, and a buffer npn13G2
+* converged on no step from there to that breakpoint. A 1 Tohm shunt on
+* every node, as in the whole-circuit run, takes the run through
+* (osc_low, fast).
+option rshunt=1e12
+
+* The run stops two 0.5 ns windows and some margin after the tank's 90%
+* point, which comes latest at slow, near 5.1 ns.
 tran 1p 7n 0 2p
 write osc_low.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 + v(xdut.xvco.xcores.tail0) v(xdut.xvco.xcores.tail1) v(xdut.xvco.xcores.tail2)
-+ v(xdut.bufp) v(xdut.bufn)
++ v(xdut.bufp) v(xdut.bufn) v(vdd) v(band0) v(band1)
 .endc
 
 .end

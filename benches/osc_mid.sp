@@ -24,10 +24,19 @@ set num_threads=1
 * a timestep too small at its edge, so the step is held to 1 ps.
 set xtrtol=7
 option method=gear reltol=1e-3
+
+* At fast_wcs a 1 ps step ended 18 fs short of the end of the rst_n edge at
+* 4.5 ns, and a core npn13G2 with its self-heating converged on no step from
+* there to that breakpoint. A 1 Tohm shunt on every node, as in the
+* whole-circuit run, takes the run through (osc_mid, fast_wcs).
+option rshunt=1e12
+
+* The run stops two 0.5 ns windows and some margin after the tank's 90%
+* point, which comes latest at slow, near 4.9 ns.
 tran 1p 7n 0 1p
 write osc_mid.raw v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 + v(xdut.xvco.xcores.tail0) v(xdut.xvco.xcores.tail1) v(xdut.xvco.xcores.tail2)
-+ v(xdut.bufp) v(xdut.bufn)
++ v(xdut.bufp) v(xdut.bufn) v(vdd) v(band0) v(band1)
 .endc
 
 .end

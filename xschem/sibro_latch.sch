@@ -95,16 +95,24 @@ C {lab_pin.sym} 620 260 0 0 {name=l_Q6_B lab=ckb}
 C {lab_pin.sym} 660 290 0 1 {name=l_Q6_E lab=tail}
 C {lab_pin.sym} 660 260 0 1 {name=l_Q6_S lab=vss}
 T {clock pair} 600 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 900 260 0 0 {name=Q7
-model=npn13G2v
+C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=Q7
+model=npn13G2
 spiceprefix=X
-Nx=2
-El=1.0}
-C {lab_pin.sym} 920 230 0 1 {name=l_Q7_C lab=qp}
+Nx=1}
+C {lab_pin.sym} 920 230 0 1 {name=l_Q7_C lab=rc}
 C {lab_pin.sym} 880 260 0 0 {name=l_Q7_B lab=rst}
 C {lab_pin.sym} 920 290 0 1 {name=l_Q7_E lab=tail}
 C {lab_pin.sym} 920 260 0 1 {name=l_Q7_S lab=vss}
-T {reset takes the tail, forces qp low; v type for Vce 1.9 V} 860 310 0 0 0.2 0.2 {}
+T {reset takes the tail while rst stands above both clocks} 860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1420 0 0 0 {name=Q8
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1440 -30 0 1 {name=l_Q8_C lab=qp}
+C {lab_pin.sym} 1400 0 0 0 {name=l_Q8_B lab=vtest}
+C {lab_pin.sym} 1440 30 0 1 {name=l_Q8_E lab=rc}
+C {lab_pin.sym} 1440 0 0 1 {name=l_Q8_S lab=vss}
+T {cascode, splits the 2 Vbe plus swing from qp to the tail, so both stay npn13G2 below 1.6 V} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 260 0 0 {name=M1
 l=0.13u
 w=\{tailw\}
@@ -117,3 +125,14 @@ C {lab_pin.sym} 1140 260 0 0 {name=l_M1_G lab=nbias}
 C {lab_pin.sym} 1180 290 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 1180 260 0 1 {name=l_M1_B lab=vss}
 T {tail 15x the 4u reference at 60 um, saturated at 0.25 V} 1120 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1420 260 0 0 {name=R3
+w=0.5e-6
+l=36e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1420 230 0 0 {name=l_R3_P lab=rc}
+C {lab_pin.sym} 1420 290 0 0 {name=l_R3_M lab=tail}
+T {100 kohm keeps 10 uA in the cascode while the reset is off, so its emitter never floats} 1380 310 0 0 0.2 0.2 {}

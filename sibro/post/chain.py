@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from sibro.measure import MeasureError, amplitude, crossings, emit, mean, window, worst
+from sibro.bands import group_difference
+from sibro.measure import MeasureError, amplitude, crossings, emit, frequency, mean, window, worst
 from sibro.rawfile import RawFileError, read_raw
 
 RATIO = 256
@@ -211,6 +212,76 @@ def output_mv(raw, t_from):
 
 
 # ---------------------------------------------------------------------------
+# Release from input start
+# ---------------------------------------------------------------------------
+
+# The release bench drives the tank pins in bursts, each in its band's mode
+# pattern, and stage 1 must answer each within a few input cycles. A stopping
+# burst leaves the AC-coupled limiter input to settle, which may turn stage 1
+# once, so the pins count as still from SETTLE after a burst.
+BURSTS = (("18g2", "low", 18.2e9), ("36g", "high", 36e9), ("41g", "high", 41e9))
+BURST_GAP = 0.3e-9
+SETTLE = 1e-9
+BURST_TOLERANCE = 0.02
+QUIET_BEFORE = 1e-9
+RUN = 5
+PERIOD_SLACK = 0.25
+
+
+def bursts(raw):
+    """Start, end, band and frequency of each burst at the tank pins."""
+    t = raw.scale
+    pattern = {band: group_difference(raw, band) for band in ("low", "high")}
+    active = np.nonzero(np.maximum(*(np.abs(v) for v in pattern.values())) > STARTED)[0]
+    if active.size == 0:
+        raise MeasureError("the tank pins never move")
+    breaks = np.nonzero(np.diff(t[active]) > BURST_GAP)[0]
+    found = []
+    for first, last in zip(np.r_[0, breaks + 1], np.r_[breaks, active.size - 1]):
+        start, end = float(t[active[first]]), float(t[active[last]])
+        band = max(pattern, key=lambda name: np.ptp(window(t, pattern[name], start, end)[1]))
+        found.append((start, end, band, frequency(t, pattern[band], start, end)))
+    return found
+
+
+def divides_from(toggles, fin, tag):
+    """First of RUN toggles that each follow the one before by one input period.
+
+    A single toggle as the input starts, followed by a gap, is no release.
+    """
+    periods = np.diff(toggles) * fin
+    regular = (periods > 1 - PERIOD_SLACK) & (periods < 1 + PERIOD_SLACK)
+    for index in range(regular.size - RUN + 2):
+        if regular[index:index + RUN - 1].all():
+            return float(toggles[index])
+    raise MeasureError(f"stage 1 never divides burst {tag} for {RUN} toggles")
+
+
+def release(raw, level):
+    """Input cycles from each burst's start to stage 1's first full toggle."""
+    t = raw.scale
+    found = bursts(raw)
+    if len(found) != len(BURSTS):
+        raise MeasureError(f"{len(found)} bursts at the tank pins, {len(BURSTS)} expected")
+    signal = raw["v(s1p)"] - raw["v(s1n)"]
+    quiet_from = found[0][0] - QUIET_BEFORE
+    for (tag, band, fin), (start, end, seen_band, seen_fin) in zip(BURSTS, found):
+        if seen_band != band or abs(seen_fin / fin - 1) > BURST_TOLERANCE:
+            raise MeasureError(f"burst {tag} runs in the {seen_band} band at {seen_fin / 1e9:.2f} GHz")
+        # the swing of a full toggle is taken from the burst itself, because
+        # stage 1 swings less at 41 GHz than at 18 GHz
+        span, part = window(t, signal, quiet_from, end)
+        times = np.sort(np.concatenate([crossings(span, part, 0.0, rising=True),
+                                        crossings(span, part, 0.0, rising=False)]))
+        toggles = full_toggles(span, part, times)
+        early = toggles[toggles < start]
+        if early.size:
+            raise MeasureError(f"stage 1 toggles at {early[0] * 1e9:.3f} ns while the pins are still")
+        emit(f"cycles_{tag}", (divides_from(toggles, fin, tag) - start) * fin)
+        quiet_from = end + SETTLE
+
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
@@ -251,7 +322,11 @@ def buffer():
         emit(f"gain_{tag}", output_mv(raw, t_from) * 1e-3 / (BUFFER_GAIN_TANK / 2))
 
 
-BENCHES = {"div": div, "start": start, "buffer": buffer}
+def release_bench():
+    release(load("release.raw"), logic_level())
+
+
+BENCHES = {"div": div, "start": start, "buffer": buffer, "release": release_bench}
 
 
 def main(argv):

@@ -15,6 +15,7 @@ from sibro.post.chain import CONVERTER_DELAY
 from sibro.rawfile import RawFileError, read_raw
 
 ORDERS = ("vdd_first", "vtest_first")
+ENTRY_END = 10e-9
 TEST_PATH = ("xbuf", "xdiv", "xconv")
 THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
 BAND = "low"
@@ -185,6 +186,27 @@ def probes(deck, out):
             handle.write(".save " + " ".join(f"v({node})" for node in nodes[index:index + 6]) + "\n")
 
 
+def entry_figures(raw, found):
+    """Largest stress on entering test mode with the tank running."""
+    check_end(raw, ENTRY_END)
+    for name, figure, model in (("npn13G2", "vce_npn_peak_v", "npn13g2"),
+                                ("npn13G2v", "vce_npnv_peak_v", "npn13g2v")):
+        value, where = vce_peak(raw, found, model)
+        emit(figure, value)
+        print(f"largest {name} Vce on {where}")
+    gate, where = gate_peak(raw, found)
+    emit("gate_peak_v", gate)
+    print(f"largest thin-oxide gate voltage on {where}")
+
+
+def entry():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    found = devices(cards(os.path.join(folder, "run.sp")))
+    entry_figures(read_raw(os.path.join(folder, "entry.raw")), found)
+
+
 def post(order):
     folder = os.environ.get("SIGNOFF_DIR")
     try:
@@ -204,8 +226,10 @@ def main(argv):
         probes(argv[2], argv[3])
     elif len(argv) == 2 and argv[1] in ORDERS:
         post(argv[1])
+    elif len(argv) == 2 and argv[1] == "entry":
+        entry()
     else:
-        raise MeasureError("usage: python3 -m sibro.post.stress vdd_first|vtest_first, "
+        raise MeasureError("usage: python3 -m sibro.post.stress vdd_first|vtest_first|entry, "
                            "or probes DECK OUT")
 
 
