@@ -66,6 +66,18 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Stress probes of the entry bench
+# ---------------------------------------------------------------------------
+
+# the probe list follows the netlists, so it is written after them
+ENTRY_PROBES = build/runs/entry_probes.spice
+
+all: $(ENTRY_PROBES)
+
+$(ENTRY_PROBES): benches/entry.sp spice/sibro_divider.spice $(NETLISTS)
+	python3 -m sibro.post.stress probes benches/entry.sp $@
+
+# ---------------------------------------------------------------------------
 # Counter for d_cosim
 # ---------------------------------------------------------------------------
 

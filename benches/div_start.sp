@@ -1,14 +1,14 @@
-div_start: first divided edge after the reset, release delay, and rest with no input
+div_start: first divided edge and release latency, tank running before the reset release
 * ----------------------------------------------------------------------------
-* div_start.sp  first edge, stage 1 release and rest with a static offset
+* div_start.sp  first edge and release latency in the tester's order
 * ----------------------------------------------------------------------------
 
 .include spice/sibro_divider.spice
 
-* The reset is released at 1.5 ns, right after the supply ramp and before the
-* input detector has settled, and the input starts 3.3 ns later, so stage 1
-* must stay held through both. tvt and ttst delay vtest and tst.
-.param fin=18.2g amp=0.15 off=0 t0=4.8n trel=1.5n tvt=0 ttst=1n
+* The input runs from t0, as a tank runs before the tester releases rst_n,
+* and the reset is released at trel, after the arm timer has ended at every
+* corner. Stages 2 to 8 leave their reset before stage 1.
+.param fin=18.2g amp=0.15 t0=2n trel=7n
 
 * ----------------------------------------------------------------------------
 * Supplies and control
@@ -16,11 +16,11 @@ div_start: first divided edge after the reset, release delay, and rest with no i
 
 * The held chain has no operating point that ngspice finds reliably, so the
 * run starts from zero (uic) and ramps both supplies over 1 ns.
-vt     vtest 0 pwl(0 0 {tvt} 0 {tvt+1n} {vtest})
+vt     vtest 0 pwl(0 0 1n {vtest})
 vd     vdd 0 pwl(0 0 1n {vdd})
 
 * control logic outputs through a minimum inverter
-vtsti  tsti 0 pwl(0 {vdd} {ttst} {vdd} {ttst+20p} 0)
+vtsti  tsti 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 xtn    tst tsti 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xtp    tst tsti vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 vrsti  rsti 0 pwl(0 0 {trel} 0 {trel+20p} {vdd})
@@ -38,10 +38,9 @@ xmcnv  iconv nref 0 0 sg13_hv_nmos w=10u l=1u ng=1
 * ----------------------------------------------------------------------------
 
 * 150 mV peak between outp and outn, the buffer's budget for a 300 mV tank,
-* on a common mode 0.18 V below vtest through 160 ohm, with a static
-* differential offset off
-vsp    sp vtest dc {-0.18+off/2} sin({-0.18+off/2} {amp/2} {fin} {t0})
-vsn    sn vtest dc {-0.18-off/2} sin({-0.18-off/2} {-amp/2} {fin} {t0})
+* on a common mode 0.18 V below vtest through 160 ohm
+vsp    sp vtest dc -0.18 sin(-0.18 {amp/2} {fin} {t0})
+vsn    sn vtest dc -0.18 sin(-0.18 {-amp/2} {fin} {t0})
 xrsp   sp inp 0 rppd w=1e-6 l=0.35e-6 m=1 b=0
 xrsn   sn inn 0 rppd w=1e-6 l=0.35e-6 m=1 b=0
 
@@ -56,51 +55,23 @@ xlp    lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 .control
 set num_threads=1
-* Steps of up to 2 ps gave the same figures as 1 ps at every corner.
-option method=gear reltol=1e-3
+* A 1 Tohm shunt on every node draws a few pA, and kept ngspice from
+* stopping with a time step too small as a latch leaves its reset.
+option method=gear reltol=1e-3 rshunt=1e12
 save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s1p) v(xdiv.s1n) v(xdiv.s2p) v(xdiv.s2n) v(xdiv.s3p) v(xdiv.s3n)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
 + v(xdiv.s7p) v(xdiv.s7n)
 
-* 128 cycles of 18.2 GHz end 7 ns after the input starts, and 4 ns more
-* cover the input detector at 125 C
-tran 1p 16n 0 2p uic
+* 128 cycles of 18.2 GHz end 7 ns after stage 1 first toggles, and 2 ns more
+* cover the converter
+tran 1p 17n 0 2p uic
 write start_18g2.raw
 
 alterparam fin=36g
 reset
-tran 1p 12n 0 2p uic
+tran 1p 13.5n 0 2p uic
 write start_36g.raw
-
-* no input, 10 ns after the release, at three static offsets
-alterparam amp=0
-reset
-tran 1p 12n 0 5p uic
-write start_idle_0mv.raw
-
-alterparam off=0.05
-reset
-tran 1p 12n 0 5p uic
-write start_idle_50mv.raw
-
-alterparam off=0.1
-reset
-tran 1p 12n 0 5p uic
-write start_idle_100mv.raw
-
-* no input, tst rising 3.5 ns after the release, then vtest 4 ns after vdd
-alterparam off=0
-alterparam ttst=5n
-reset
-tran 1p 12n 0 5p uic
-write start_idle_tst_late.raw
-
-alterparam ttst=1n
-alterparam tvt=4n
-reset
-tran 1p 12n 0 5p uic
-write start_idle_vtest_late.raw
 .endc
 
 .end

@@ -18,9 +18,9 @@ entry: test-mode entry with the tank running at its largest swing
 * ----------------------------------------------------------------------------
 
 * exponential ramps, so no breakpoint stands at the end of a ramp
-vsup_vdd   vdd   0 exp(0 {vdd} 0 0.2n)
-vsup_vtest vtest 0 exp(0 {vtest} 0 0.2n)
-iiref      0 iref exp(0 100u 0 0.2n)
+vsup_vdd   vdd   0 exp(0 {vdd} 0 0.2n 1 1n)
+vsup_vtest vtest 0 exp(0 {vtest} 0 0.2n 1 1n)
+iiref      0 iref exp(0 100u 0 0.2n 1 1n)
 vvtune     vtune 0 {vdd / 2}
 vvfine     vfine 0 {vdd / 2}
 

@@ -6,10 +6,10 @@ release: stage 1 release from input start through the buffer, three bursts
 .include spice/sibro_divider.spice
 
 * Each burst is 300 mV peak between the band's port groups and starts at
-* zero phase. The reset is released at 2 ns and the arm timer ends near
-* 5 ns, so every burst starts with the chain long released.
+* zero phase. The reset is released at 2 ns and the chain leaves its reset
+* 5 to 6.5 ns later, so every burst starts with the chain long released.
 .param vpk=0.15 rlow=310 rhi=165
-.param t1=7n t2=9n t3=11n span=0.6n
+.param t1=8n t2=10n t3=12n span=0.6n
 .param f1=18.2g f2=36g f3=41g
 
 * ----------------------------------------------------------------------------
@@ -68,8 +68,8 @@ xs2    s1n s1p hold s2p s2n nbias nbiasf vtest 0 sibro_div2
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(p1) v(p2) v(p3) v(p4) v(rst) v(s1p) v(s1n) v(s2p) v(s2n)
-tran 1p 12.5n 0 1p uic
+save v(p1) v(p2) v(p3) v(p4) v(rst) v(s1p) v(s1n) v(s2p) v(s2n) v(xdin.lp) v(xdin.ln) v(xdin.hold1) v(hold) v(xdin.xlim.ia) v(xdin.xlim.ib) v(bufp) v(bufn)
+tran 1p 13n 0 1p uic
 write release.raw
 .endc
 

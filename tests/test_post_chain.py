@@ -7,7 +7,8 @@ import pytest
 
 from sibro.measure import MeasureError
 from sibro.rawfile import Raw
-from sibro.post.chain import STAGES, full_toggles, release_cycles
+from sibro.post import chain
+from sibro.post.chain import STAGES, full_toggles, release, release_ns
 
 VDD = 1.2
 STEP = 0.5e-12
@@ -32,27 +33,99 @@ def run(release, start, toggle, fin=FIN):
     return Raw("test", "transient", ["time", *vectors], {"time": t, **vectors})
 
 
-def test_counts_from_the_late_input():
-    start = 5e-9
-    toggle = start + 10 / FIN + 1e-12
-    assert release_cycles(run(4e-9, start, toggle), VDD / 2, FIN) == pytest.approx(10, abs=0.1)
+def test_latency_from_the_release_with_the_input_running():
+    release_at = 5e-9
+    toggle = release_at + 0.8e-9 + 1e-12
+    assert release_ns(run(release_at, 4e-9, toggle), VDD / 2) == pytest.approx(0.8, abs=0.03)
 
 
-def test_counts_from_the_release_when_the_input_runs_first():
-    release = 5e-9
-    toggle = release + 3 / FIN + 1e-12
-    assert release_cycles(run(release, 4e-9, toggle), VDD / 2, FIN) == pytest.approx(3, abs=0.1)
-
-
-def test_no_toggle_fails():
+def test_no_toggle_after_the_release_fails():
     with pytest.raises(MeasureError):
-        release_cycles(run(4e-9, 5e-9, 20e-9), VDD / 2, FIN)
+        release_ns(run(4e-9, 5e-9, 20e-9), VDD / 2)
 
 
-def test_no_input_fails():
-    raw = run(4e-9, 20e-9, 20e-9)
+BURSTS = ((1e-9, "low", 18.2e9), (3e-9, "high", 36e9), (5e-9, "high", 41e9))
+SIGNS = {"low": (1, 1, -1, -1), "high": (1, -1, 1, -1)}
+
+
+def bursts_run(delays, bursts=BURSTS, span=0.6e-9, early=None):
+    """Tank pins in bursts, and stage 1 dividing each delays[k] input cycles after its start."""
+    t = np.arange(0, 6e-9, STEP)
+    pins = np.zeros((4, t.size))
+    s1 = np.full(t.size, -0.2)
+    for (start, band, fin), delay in zip(bursts, delays):
+        cycles = np.floor(span * fin)
+        inside = (t > start) & (t < start + cycles / fin)
+        wave = np.where(inside, 0.15 * np.sin(2 * np.pi * fin * (t - start)), 0.0)
+        pins += np.outer(SIGNS[band], wave)
+        begin = start + delay / fin + 0.25 / fin
+        toggling = (t >= begin) & (t < start + cycles / fin)
+        s1 = np.where(toggling, 0.2 * np.where(np.floor((t - begin) * fin) % 2 == 0, 1, -1), s1)
+    if early is not None:
+        s1 = np.where((t > early) & (t < early + 30e-12), 0.2, s1)
+    vectors = {f"v(p{k + 1})": 1.2 + pins[k] for k in range(4)}
+    vectors["v(s1p)"] = 2.3 + s1 / 2
+    vectors["v(s1n)"] = 2.3 - s1 / 2
+    return Raw("test", "transient", ["time", *vectors], {"time": t, **vectors})
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setattr(chain, "BURSTS", (("18g2", "low", 18.2e9), ("36g", "high", 36e9), ("41g", "high", 41e9)))
+    monkeypatch.setattr(chain, "QUIET_BEFORE", 0.5e-9)
+    monkeypatch.setattr(chain, "SETTLE", 0.5e-9)
+
+
+def printed(capsys):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_release_cycles_of_each_burst(bench, capsys):
+    release(bursts_run((2, 3, 5)), VDD / 2)
+    figures = printed(capsys)
+    assert figures["cycles_18g2"] == pytest.approx(2.25, abs=0.1)
+    assert figures["cycles_36g"] == pytest.approx(3.25, abs=0.1)
+    assert figures["cycles_41g"] == pytest.approx(5.25, abs=0.1)
+
+
+def test_a_lone_toggle_before_the_division_is_no_release(bench, capsys):
+    raw = bursts_run((2, 3, 9))
+    t = raw.scale
+    lone = (t > 5e-9 + 1 / 41e9) & (t < 5e-9 + 2 / 41e9)
+    s1 = raw["v(s1p)"] - raw["v(s1n)"]
+    s1 = np.where(lone & (t < 5e-9 + 9 / 41e9), 0.2, s1)
+    raw.data["v(s1p)"] = 2.3 + s1 / 2
+    raw.data["v(s1n)"] = 2.3 - s1 / 2
+    release(raw, VDD / 2)
+    assert printed(capsys)["cycles_41g"] == pytest.approx(9.25, abs=0.1)
+
+
+def test_a_toggle_while_the_pins_are_still_fails(bench):
+    with pytest.raises(MeasureError, match="still"):
+        release(bursts_run((2, 3, 5), early=2.6e-9), VDD / 2)
+
+
+def test_a_burst_in_the_wrong_band_fails(bench):
+    swapped = ((1e-9, "high", 18.2e9), (3e-9, "high", 36e9), (5e-9, "high", 41e9))
+    with pytest.raises(MeasureError, match="band"):
+        release(bursts_run((2, 3, 5), bursts=swapped), VDD / 2)
+
+
+def test_a_burst_at_half_the_frequency_fails(bench):
+    halved = ((1e-9, "low", 18.2e9), (3e-9, "high", 18e9), (5e-9, "high", 41e9))
+    with pytest.raises(MeasureError, match="GHz"):
+        release(bursts_run((2, 3, 5), bursts=halved), VDD / 2)
+
+
+def test_a_missing_burst_fails(bench):
+    with pytest.raises(MeasureError, match="bursts"):
+        release(bursts_run((2, 3), bursts=BURSTS[:2]), VDD / 2)
+
+
+def test_a_stage_that_never_divides_fails(bench):
     with pytest.raises(MeasureError):
-        release_cycles(raw, VDD / 2, FIN)
+        release(bursts_run((2, 3, 40)), VDD / 2)
 
 
 def test_runt_is_not_a_toggle():

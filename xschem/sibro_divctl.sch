@@ -268,13 +268,13 @@ C {lab_pin.sym} 920 780 0 1 {name=l_M20_B lab=vss}
 T {empties the timer while tst is low} 860 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1160 780 0 0 {name=C2
 model=cap_cmim
-w=2.6e-6
-l=2.6e-6
+w=3.2e-6
+l=3.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1160 750 0 0 {name=l_C2_c0 lab=arm}
 C {lab_pin.sym} 1160 810 0 0 {name=l_C2_c1 lab=vss}
-T {10 fF, trips 2 to 3.5 ns after the bias, once nbias has settled} 1120 830 0 0 0.2 0.2 {}
+T {15 fF, trips 3 to 5 ns after the bias, once nbias has settled} 1120 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 780 0 0 {name=M21
 l=0.45u
 w=1u
@@ -369,7 +369,7 @@ C {lab_pin.sym} 140 1300 0 1 {name=l_M26_B lab=vss}
 T {0.3 mA, pulls the line down in 0.3 ns on release} 80 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 1300 0 0 {name=R3
 w=0.5e-6
-l=9.45e-6
+l=4.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -377,7 +377,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 1270 0 0 {name=l_R3_P lab=vtest}
 C {lab_pin.sym} 380 1330 0 0 {name=l_R3_M lab=hb1}
-T {5 kohm} 340 1350 0 0 0.2 0.2 {}
+T {2.5 kohm, so stage 1 leaves its reset within 0.15 ns at 125 C} 340 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 1300 0 0 {name=M27
 l=0.45u
 w=8u
@@ -392,8 +392,8 @@ C {lab_pin.sym} 660 1300 0 1 {name=l_M27_B lab=vss}
 T {cascode} 600 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=M28
 l=0.45u
-w=24u
-ng=6
+w=48u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 920 1270 0 1 {name=l_M28_D lab=hs1}
 C {lab_pin.sym} 880 1300 0 0 {name=l_M28_G lab=nbiasf}
 C {lab_pin.sym} 920 1330 0 1 {name=l_M28_S lab=hs3}
 C {lab_pin.sym} 920 1300 0 1 {name=l_M28_B lab=vss}
-T {0.2 mA} 860 1350 0 0 0.2 0.2 {}
+T {0.4 mA} 860 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1300 0 0 {name=M29
 l=0.13u
 w=4u
@@ -417,13 +417,13 @@ T {switch} 1120 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 1420 1300 0 0 {name=Q2
 model=npn13G2v
 spiceprefix=X
-Nx=8
+Nx=4
 El=1.0}
 C {lab_pin.sym} 1440 1270 0 1 {name=l_Q2_C lab=vtest}
 C {lab_pin.sym} 1400 1300 0 0 {name=l_Q2_B lab=hb1}
 C {lab_pin.sym} 1440 1330 0 1 {name=l_Q2_E lab=hold1}
 C {lab_pin.sym} 1440 1300 0 1 {name=l_Q2_S lab=vss}
-T {line follower} 1380 1350 0 0 0.2 0.2 {}
+T {line follower, half the size for a faster base} 1380 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 1560 0 0 {name=M30
 l=0.45u
 w=32u

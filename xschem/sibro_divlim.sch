@@ -126,31 +126,42 @@ C {lab_pin.sym} 620 520 0 0 {name=l_Q4_B lab=outn}
 C {lab_pin.sym} 660 550 0 1 {name=l_Q4_E lab=eh}
 C {lab_pin.sym} 660 520 0 1 {name=l_Q4_S lab=vss}
 T {cross-coupled pair} 600 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M2
+C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=R8
+w=2e-6
+l=1.27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 490 0 0 {name=l_R8_P lab=eb}
+C {lab_pin.sym} 900 550 0 0 {name=l_R8_M lab=es}
+T {200 ohm keeps the sink's 100 fF off the emitters, which ride 0.3 V on the input's peaks at twice its rate} 860 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 780 0 0 {name=M2
 l=0.45u
 w=200u
 ng=50
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 920 490 0 1 {name=l_M2_D lab=eb}
-C {lab_pin.sym} 880 520 0 0 {name=l_M2_G lab=nbiasf}
-C {lab_pin.sym} 920 550 0 1 {name=l_M2_S lab=vss}
-C {lab_pin.sym} 920 520 0 1 {name=l_M2_B lab=vss}
-T {50 fingers of the 4 um nbiasf unit, 2 mA; thick oxide, the node reaches 1.7 V} 860 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 780 0 0 {name=M3
+C {lab_pin.sym} 140 750 0 1 {name=l_M2_D lab=es}
+C {lab_pin.sym} 100 780 0 0 {name=l_M2_G lab=nbiasf}
+C {lab_pin.sym} 140 810 0 1 {name=l_M2_S lab=vss}
+C {lab_pin.sym} 140 780 0 1 {name=l_M2_B lab=vss}
+T {50 fingers of the 4 um nbiasf unit, 2 mA; thick oxide, the node reaches 1.7 V} 80 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 780 0 0 {name=M3
 l=0.45u
-w=32u
-ng=8
+w=48u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 140 750 0 1 {name=l_M3_D lab=eh}
-C {lab_pin.sym} 100 780 0 0 {name=l_M3_G lab=nbiasf}
-C {lab_pin.sym} 140 810 0 1 {name=l_M3_S lab=vss}
-C {lab_pin.sym} 140 780 0 1 {name=l_M3_B lab=vss}
-T {8 fingers, loop gain below 1 at every corner} 80 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 380 780 0 0 {name=R6
+C {lab_pin.sym} 400 750 0 1 {name=l_M3_D lab=eh}
+C {lab_pin.sym} 360 780 0 0 {name=l_M3_G lab=nbiasf}
+C {lab_pin.sym} 400 810 0 1 {name=l_M3_S lab=vss}
+C {lab_pin.sym} 400 780 0 1 {name=l_M3_B lab=vss}
+T {12 fingers, loop gain near 1 at 125 C, where the rest level is least} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R6
 w=2e-6
 l=0.88e-6
 model=rppd
@@ -158,10 +169,10 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 380 750 0 0 {name=l_R6_P lab=vtest}
-C {lab_pin.sym} 380 810 0 0 {name=l_R6_M lab=outp}
-T {150 ohm, 0.35 V swing at 2.3 mA, a 6 ps pole} 340 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R7
+C {lab_pin.sym} 640 750 0 0 {name=l_R6_P lab=vtest}
+C {lab_pin.sym} 640 810 0 0 {name=l_R6_M lab=outp}
+T {150 ohm, 0.35 V swing at 2.3 mA, a 6 ps pole} 600 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 780 0 0 {name=R7
 w=2e-6
 l=0.88e-6
 model=rppd
@@ -169,33 +180,33 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 640 750 0 0 {name=l_R7_P lab=vtest}
-C {lab_pin.sym} 640 810 0 0 {name=l_R7_M lab=outn}
-T {150 ohm} 600 830 0 0 0.2 0.2 {}
-C {capa.sym} 900 780 0 0 {name=Cw1
+C {lab_pin.sym} 900 750 0 0 {name=l_R7_P lab=vtest}
+C {lab_pin.sym} 900 810 0 0 {name=l_R7_M lab=outn}
+T {150 ohm} 860 830 0 0 0.2 0.2 {}
+C {capa.sym} 120 1040 0 0 {name=Cw1
 m=1
 value=4f}
-C {lab_pin.sym} 900 750 0 0 {name=l_Cw1_p lab=outp}
-C {lab_pin.sym} 900 810 0 0 {name=l_Cw1_m lab=vss}
-T {40 um of Metal3 to stage 1, 4 fF} 860 830 0 0 0.2 0.2 {}
-C {capa.sym} 120 1040 0 0 {name=Cw2
+C {lab_pin.sym} 120 1010 0 0 {name=l_Cw1_p lab=outp}
+C {lab_pin.sym} 120 1070 0 0 {name=l_Cw1_m lab=vss}
+T {40 um of Metal3 to stage 1, 4 fF} 80 1090 0 0 0.2 0.2 {}
+C {capa.sym} 380 1040 0 0 {name=Cw2
 m=1
 value=4f}
-C {lab_pin.sym} 120 1010 0 0 {name=l_Cw2_p lab=outn}
-C {lab_pin.sym} 120 1070 0 0 {name=l_Cw2_m lab=vss}
-T {40 um of Metal3, 4 fF} 80 1090 0 0 0.2 0.2 {}
-C {capa.sym} 380 1040 0 0 {name=Cw3
+C {lab_pin.sym} 380 1010 0 0 {name=l_Cw2_p lab=outn}
+C {lab_pin.sym} 380 1070 0 0 {name=l_Cw2_m lab=vss}
+T {40 um of Metal3, 4 fF} 340 1090 0 0 0.2 0.2 {}
+C {capa.sym} 640 1040 0 0 {name=Cw3
 m=1
 value=1f}
-C {lab_pin.sym} 380 1010 0 0 {name=l_Cw3_p lab=eb}
-C {lab_pin.sym} 380 1070 0 0 {name=l_Cw3_m lab=vss}
-T {10 um of Metal1, 1 fF} 340 1090 0 0 0.2 0.2 {}
-C {capa.sym} 640 1040 0 0 {name=Cw4
-m=1
-value=1f}
-C {lab_pin.sym} 640 1010 0 0 {name=l_Cw4_p lab=eh}
-C {lab_pin.sym} 640 1070 0 0 {name=l_Cw4_m lab=vss}
+C {lab_pin.sym} 640 1010 0 0 {name=l_Cw3_p lab=eb}
+C {lab_pin.sym} 640 1070 0 0 {name=l_Cw3_m lab=vss}
 T {10 um of Metal1, 1 fF} 600 1090 0 0 0.2 0.2 {}
+C {capa.sym} 900 1040 0 0 {name=Cw4
+m=1
+value=1f}
+C {lab_pin.sym} 900 1010 0 0 {name=l_Cw4_p lab=eh}
+C {lab_pin.sym} 900 1070 0 0 {name=l_Cw4_m lab=vss}
+T {10 um of Metal1, 1 fF} 860 1090 0 0 0.2 0.2 {}
 T {The input is AC-coupled, so a still input of any static offset reaches the pair as the 20 mV built-in offset alone, which the stage} -40 1300 0 0 0.2 0.2 {}
 T {amplifies to more than the 75 mV that keeps stage 1 still at 125 C. Stage 1 then never sees the balanced clock on which a CML divider free-runs.} -40 1360 0 0 0.2 0.2 {}
 T {A running input arrives with zero mean, and the offset moves its duty by a few percent at 150 mV. The cross-coupled pair adds gain at low frequencies.} -40 1420 0 0 0.2 0.2 {}

@@ -172,20 +172,13 @@ def first_edge_cycles(raw, level):
     return input_edge(edges, STAGES + 1, float(rises[0])) - start + 1
 
 
-def release_cycles(raw, level, fin):
-    """Input cycles from the later of reset release and input start to stage 1's first toggle."""
-    t = raw.scale
+def release_ns(raw, level):
+    """Time from the reset release to stage 1's first toggle, in ns."""
     t_from = release_time(raw, level)
-    signal = raw["v(inp)"] - raw["v(inn)"]
-    started = np.nonzero(np.abs(signal) > STARTED)[0]
-    if started.size == 0:
-        raise MeasureError("the input never starts")
-    start = max(t_from, float(t[started[0]]))
-    edges = chain_edges(raw, level, start)
-    toggles = stage1_toggles(raw, edges)
+    toggles = stage1_toggles(raw, chain_edges(raw, level, t_from))
     if toggles.size == 0:
         raise MeasureError("the first stage never toggles after the release")
-    return (float(toggles[0]) - start) * fin
+    return (float(toggles[0]) - t_from) * 1e9
 
 
 def idle_edges(raw, level):
@@ -297,16 +290,20 @@ def div():
     emit("vtest_ma", -mean_ma(raw, "i(vt)", release_time(raw, level)))
 
 
-START_RUNS = {"18g2": 18.2e9, "36g": 36e9}
+START_RUNS = ("18g2", "36g")
 IDLE_RUNS = ("0mv", "50mv", "100mv", "tst_late", "vtest_late")
 
 
 def start():
     level = logic_level()
-    for tag, fin in START_RUNS.items():
+    for tag in START_RUNS:
         raw = load(f"start_{tag}.raw")
         emit(f"first_edge_cycles_{tag}", first_edge_cycles(raw, level))
-        emit(f"release_cycles_{tag}", release_cycles(raw, level, fin))
+        emit(f"release_ns_{tag}", release_ns(raw, level))
+
+
+def idle():
+    level = logic_level()
     counts = []
     for tag in IDLE_RUNS:
         counts.append(idle_edges(load(f"start_idle_{tag}.raw"), level))
@@ -326,7 +323,7 @@ def release_bench():
     release(load("release.raw"), logic_level())
 
 
-BENCHES = {"div": div, "start": start, "buffer": buffer, "release": release_bench}
+BENCHES = {"div": div, "start": start, "idle": idle, "buffer": buffer, "release": release_bench}
 
 
 def main(argv):
