@@ -68,8 +68,8 @@ C {lab_pin.sym} 120 230 0 0 {name=l_R3_P lab=vtest}
 C {lab_pin.sym} 120 290 0 0 {name=l_R3_M lab=ca}
 T {4 kohm, input level 0.3 V below vtest} 80 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 260 0 0 {name=R4
-w=2e-6
-l=1.6e-6
+w=4e-6
+l=0.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -77,7 +77,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 230 0 0 {name=l_R4_P lab=ca}
 C {lab_pin.sym} 380 290 0 0 {name=l_R4_M lab=cb}
-T {240 ohm, a 20 mV built-in offset sets the resting state} 340 310 0 0 0.2 0.2 {}
+T {37 ohm, a 3 mV built-in offset, which only picks the state the latch rests in} 340 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=M1
 l=0.45u
 w=8u
@@ -151,8 +151,8 @@ C {lab_pin.sym} 140 780 0 1 {name=l_M2_B lab=vss}
 T {50 fingers of the 4 um nbiasf unit, 2 mA; thick oxide, the node reaches 1.7 V} 80 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 780 0 0 {name=M3
 l=0.45u
-w=48u
-ng=12
+w=64u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 400 750 0 1 {name=l_M3_D lab=eh}
 C {lab_pin.sym} 360 780 0 0 {name=l_M3_G lab=nbiasf}
 C {lab_pin.sym} 400 810 0 1 {name=l_M3_S lab=vss}
 C {lab_pin.sym} 400 780 0 1 {name=l_M3_B lab=vss}
-T {12 fingers, loop gain near 1 at 125 C, where the rest level is least} 340 830 0 0 0.2 0.2 {}
+T {16 fingers: the stage latches at typ and at -40 C, and at 125 C it rests with too little margin} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R6
 w=2e-6
 l=0.88e-6
@@ -171,7 +171,7 @@ b=0
 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l_R6_P lab=vtest}
 C {lab_pin.sym} 640 810 0 0 {name=l_R6_M lab=outp}
-T {150 ohm, 0.35 V swing at 2.3 mA, a 6 ps pole} 600 830 0 0 0.2 0.2 {}
+T {150 ohm, 0.3 V swing at 2 mA, a 6 ps pole} 600 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 780 0 0 {name=R7
 w=2e-6
 l=0.88e-6
