@@ -63,7 +63,7 @@ xbuf   p1 p2 p3 p4 bufp bufn tst ibuf vtest vdd 0 sibro_buffer
 xdin   bufp bufn rst s1p s1n hold nbias nbiasf idiv tst vtest vdd 0
 +      sibro_divider_input
 xs2    s1n s1p hold s2p s2n nbias nbiasf vtest 0 sibro_div2
-+      tailw=60u tailng=12 rload=1e-6 sinkw=24u sinkng=4 roff=1e-6
++      tailw=60u tailng=12 rload=1e-6 sinkw=24u sinkng=6 rcol=3.6e-6
 
 .control
 set num_threads=1

@@ -20,6 +20,39 @@ DATASHEET = "doc/datasheet.rst"
 MARKS = {README: ("<!-- results-begin -->", "<!-- results-end -->"),
          DATASHEET: (".. results-begin", ".. results-end")}
 
+# The netlist that each bench simulates. signoff labels every bench of a
+# models configuration "on the schematic", so the tables name it here.
+CORE = "extracted core, rest schematic"
+NETLIST = {
+    "tune_low": CORE, "tune_mid": CORE, "tune_high": CORE,
+    "osc_low": CORE, "osc_mid": CORE, "osc_high": CORE,
+    "idd": CORE, "bias_dc": CORE,
+    "system": CORE + ", counter RTL",
+    "cores_mid": "extracted core",
+    "div": "schematic", "div_start": "schematic", "divider_idle": "schematic",
+    "release": "schematic", "entry": "schematic", "buffer_tran": "schematic",
+    "varactor_ac": "schematic", "varactor_q": "schematic",
+    "varactor_layout": "extracted core against schematic",
+    "coil_ac": "coil model",
+    "model": "model",
+    "counter": "counter RTL", "reset": "counter RTL",
+    "flow": "routed counter",
+}
+
+
+def netlist(row):
+    """The netlist of a row's bench; a bench missing here stops the tables."""
+    bench = row["figure"].split(".", 1)[0]
+    if bench not in NETLIST:
+        raise SystemExit(f"results: bench {bench} of row {row['name']} names no netlist")
+    return NETLIST[bench]
+
+
+def status(text):
+    """The run's status word, without its netlist, which has a column of its own."""
+    return text.replace(" on the schematic", "")
+
+
 def spec_rows(paths):
     rows = {}
     for path in paths:
@@ -93,7 +126,7 @@ def margin(row, worst):
 
 
 def lines_for(rows, table, typ, names):
-    """Name, limit, typical, worst with its corner, margin, status, for each row."""
+    """Name, limit, typical, worst with its corner, margin, netlist, status, for each row."""
     out = []
     for name in names:
         row = rows[name]
@@ -107,13 +140,13 @@ def lines_for(rows, table, typ, names):
         out.append((name, entry["Limit"] + (f" {unit}" if unit else ""),
                     "-" if value is None else f"{value:.4g}",
                     f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "-",
-                    margin(row, entry["Worst"]), entry["Status"]))
+                    margin(row, entry["Worst"]), netlist(row), status(entry["Status"])))
     return out
 
 
 def markdown(label, lines):
     text = [f"From {label}. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.", "",
-            "| Row | Limit | typ | Worst (where) | Margin | Status |", "|---|---|---|---|---|---|"]
+            "| Row | Limit | typ | Worst (where) | Margin | Netlist | Status |", "|---|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(text)
 
@@ -121,7 +154,7 @@ def markdown(label, lines):
 def restructured(label, lines):
     text = [f"From {label}. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.", "",
             ".. list-table::", "   :header-rows: 1", "   :widths: 18 20 10 20 10 22", "",
-            "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Margin", "     - Status"]
+            "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Margin", "     - Netlist", "     - Status"]
     for line in lines:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]

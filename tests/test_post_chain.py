@@ -138,6 +138,15 @@ def test_runt_is_not_a_toggle():
     assert list(kept) == [1e-9, 1e-9 + 1 / 18e9]
 
 
+def test_a_wavering_transition_is_one_toggle():
+    t = np.arange(0, 2e-9, STEP)
+    signal = np.where(t < 1e-9, -0.2, 0.2)
+    waver = (t > 1e-9) & (t < 1.01e-9)
+    signal = np.where(waver, 0.002 * np.sin(2 * np.pi * 150e9 * (t - 1e-9)), signal)
+    times = np.array([1e-9, 1e-9 + 1 / 300e9, 1.01e-9])
+    assert list(full_toggles(t, signal, times)) == [1.01e-9]
+
+
 def test_full_swing_toggles_are_kept():
     t = np.arange(0, 2e-9, STEP)
     signal = 0.2 * np.sin(2 * np.pi * 5e9 * t)

@@ -24,3 +24,9 @@ def test_miss_is_negative():
 def test_no_figure_has_no_margin():
     assert margin({"min": 1}, "") == "-"
     assert margin({"min": 1}, "not measured") == "-"
+
+
+def test_every_row_names_its_netlist():
+    from sibro.results import LOCKED, OWN, netlist, spec_rows
+    for row in spec_rows(LOCKED + OWN).values():
+        assert netlist(row)

@@ -694,3 +694,64 @@ N 1620 1930 1620 1950 {lab=iconv_low}
 C {lab_pin.sym} 1620 1950 0 0 {name=l173 sig_type=std_logic lab=iconv_low}
 N 1620 1900 1640 1900 {lab=vss}
 C {lab_pin.sym} 1640 1900 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {capa.sym} 120 2150 0 0 {name=Cw1
+m=1
+value=10f}
+C {lab_pin.sym} 120 2120 0 0 {name=l_Cw1_p lab=ibuf}
+C {lab_pin.sym} 120 2180 0 0 {name=l_Cw1_m lab=vss}
+T {100 um of Metal2 to the buffer, 10 fF} 80 2200 0 0 0.2 0.2 {}
+C {capa.sym} 380 2150 0 0 {name=Cw2
+m=1
+value=10f}
+C {lab_pin.sym} 380 2120 0 0 {name=l_Cw2_p lab=idiv}
+C {lab_pin.sym} 380 2180 0 0 {name=l_Cw2_m lab=vss}
+T {100 um of Metal2 to the divider, 10 fF} 340 2200 0 0 0.2 0.2 {}
+C {capa.sym} 640 2150 0 0 {name=Cw3
+m=1
+value=10f}
+C {lab_pin.sym} 640 2120 0 0 {name=l_Cw3_p lab=iconv}
+C {lab_pin.sym} 640 2180 0 0 {name=l_Cw3_m lab=vss}
+T {100 um of Metal2 to the converter, 10 fF} 600 2200 0 0 0.2 0.2 {}
+C {capa.sym} 900 2150 0 0 {name=Cw4
+m=1
+value=5f}
+C {lab_pin.sym} 900 2120 0 0 {name=l_Cw4_p lab=tgate}
+C {lab_pin.sym} 900 2180 0 0 {name=l_Cw4_m lab=vss}
+T {50 um of Metal2 along the tail mirrors, 5 fF} 860 2200 0 0 0.2 0.2 {}
+C {capa.sym} 120 2350 0 0 {name=Cw5
+m=1
+value=5f}
+C {lab_pin.sym} 120 2320 0 0 {name=l_Cw5_p lab=coarse0}
+C {lab_pin.sym} 120 2380 0 0 {name=l_Cw5_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 80 2400 0 0 0.2 0.2 {}
+C {capa.sym} 380 2350 0 0 {name=Cw6
+m=1
+value=5f}
+C {lab_pin.sym} 380 2320 0 0 {name=l_Cw6_p lab=coarse1}
+C {lab_pin.sym} 380 2380 0 0 {name=l_Cw6_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 340 2400 0 0 0.2 0.2 {}
+C {capa.sym} 640 2350 0 0 {name=Cw7
+m=1
+value=5f}
+C {lab_pin.sym} 640 2320 0 0 {name=l_Cw7_p lab=coarse2}
+C {lab_pin.sym} 640 2380 0 0 {name=l_Cw7_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 600 2400 0 0 0.2 0.2 {}
+C {capa.sym} 900 2350 0 0 {name=Cw8
+m=1
+value=5f}
+C {lab_pin.sym} 900 2320 0 0 {name=l_Cw8_p lab=fine0}
+C {lab_pin.sym} 900 2380 0 0 {name=l_Cw8_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 860 2400 0 0 0.2 0.2 {}
+C {capa.sym} 120 2550 0 0 {name=Cw9
+m=1
+value=5f}
+C {lab_pin.sym} 120 2520 0 0 {name=l_Cw9_p lab=fine1}
+C {lab_pin.sym} 120 2580 0 0 {name=l_Cw9_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 80 2600 0 0 0.2 0.2 {}
+C {capa.sym} 380 2550 0 0 {name=Cw10
+m=1
+value=5f}
+C {lab_pin.sym} 380 2520 0 0 {name=l_Cw10_p lab=fine2}
+C {lab_pin.sym} 380 2580 0 0 {name=l_Cw10_m lab=vss}
+T {50 um of Metal2 to the core, 5 fF} 340 2600 0 0 0.2 0.2 {}
+T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the bias block is drawn.} -40 2770 0 0 0.2 0.2 {}

@@ -435,3 +435,52 @@ C {lab_pin.sym} 100 1560 0 0 {name=l_M31_G lab=y}
 C {lab_pin.sym} 140 1530 0 1 {name=l_M31_S lab=vdd}
 C {lab_pin.sym} 140 1560 0 1 {name=l_M31_B lab=vdd}
 T {output driver} 80 1610 0 0 0.2 0.2 {}
+C {capa.sym} 120 1760 0 0 {name=Cw1
+m=1
+value=3f}
+C {lab_pin.sym} 120 1730 0 0 {name=l_Cw1_p lab=inp}
+C {lab_pin.sym} 120 1790 0 0 {name=l_Cw1_m lab=vss}
+T {30 um of Metal2 from stage 8, 3 fF} 80 1810 0 0 0.2 0.2 {}
+C {capa.sym} 380 1760 0 0 {name=Cw2
+m=1
+value=3f}
+C {lab_pin.sym} 380 1730 0 0 {name=l_Cw2_p lab=inn}
+C {lab_pin.sym} 380 1790 0 0 {name=l_Cw2_m lab=vss}
+T {30 um of Metal2 from stage 8, 3 fF} 340 1810 0 0 0.2 0.2 {}
+C {capa.sym} 640 1760 0 0 {name=Cw3
+m=1
+value=1f}
+C {lab_pin.sym} 640 1730 0 0 {name=l_Cw3_p lab=a}
+C {lab_pin.sym} 640 1790 0 0 {name=l_Cw3_m lab=vss}
+T {10 um of Metal1, 1 fF} 600 1810 0 0 0.2 0.2 {}
+C {capa.sym} 900 1760 0 0 {name=Cw4
+m=1
+value=1f}
+C {lab_pin.sym} 900 1730 0 0 {name=l_Cw4_p lab=b}
+C {lab_pin.sym} 900 1790 0 0 {name=l_Cw4_m lab=vss}
+T {10 um of Metal1, 1 fF} 860 1810 0 0 0.2 0.2 {}
+C {capa.sym} 120 1960 0 0 {name=Cw5
+m=1
+value=2f}
+C {lab_pin.sym} 120 1930 0 0 {name=l_Cw5_p lab=z}
+C {lab_pin.sym} 120 1990 0 0 {name=l_Cw5_m lab=vss}
+T {20 um of Metal1, 2 fF} 80 2010 0 0 0.2 0.2 {}
+C {capa.sym} 380 1960 0 0 {name=Cw6
+m=1
+value=1f}
+C {lab_pin.sym} 380 1930 0 0 {name=l_Cw6_p lab=zp}
+C {lab_pin.sym} 380 1990 0 0 {name=l_Cw6_m lab=vss}
+T {10 um of Metal1, 1 fF} 340 2010 0 0 0.2 0.2 {}
+C {capa.sym} 640 1960 0 0 {name=Cw7
+m=1
+value=1f}
+C {lab_pin.sym} 640 1930 0 0 {name=l_Cw7_p lab=y}
+C {lab_pin.sym} 640 1990 0 0 {name=l_Cw7_m lab=vss}
+T {10 um of Metal1, 1 fF} 600 2010 0 0 0.2 0.2 {}
+C {capa.sym} 900 1960 0 0 {name=Cw8
+m=1
+value=5f}
+C {lab_pin.sym} 900 1930 0 0 {name=l_Cw8_p lab=out}
+C {lab_pin.sym} 900 1990 0 0 {name=l_Cw8_m lab=vss}
+T {50 um of Metal2 to the pin, 5 fF} 860 2010 0 0 0.2 0.2 {}
+T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the converter is drawn.} -40 2160 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 140 -30 0 1 {name=l_Q1_C lab=vtest}
+C {lab_pin.sym} 140 -30 0 1 {name=l_Q1_C lab=cf}
 C {lab_pin.sym} 100 0 0 0 {name=l_Q1_B lab=inp}
 C {lab_pin.sym} 140 30 0 1 {name=l_Q1_E lab=ck}
 C {lab_pin.sym} 140 0 0 1 {name=l_Q1_S lab=vss}
@@ -31,73 +31,84 @@ C {sg13g2_pr/npn13G2.sym} 380 0 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l_Q2_C lab=vtest}
+C {lab_pin.sym} 400 -30 0 1 {name=l_Q2_C lab=cf}
 C {lab_pin.sym} 360 0 0 0 {name=l_Q2_B lab=inn}
 C {lab_pin.sym} 400 30 0 1 {name=l_Q2_E lab=ckb}
 C {lab_pin.sym} 400 0 0 1 {name=l_Q2_S lab=vss}
 T {clock follower} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M1
+C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=R1
+w=2e-6
+l=\{rcol\}
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 -30 0 0 {name=l_R1_P lab=vtest}
+C {lab_pin.sym} 640 30 0 0 {name=l_R1_M lab=cf}
+T {drops the followers' collectors by about 0.2 V, so a follower stays below 1.6 V while the stage before swings deep on entering test mode} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M1
 l=0.45u
 w=\{sinkw\}
 ng=\{sinkng\}
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l_M1_D lab=ck}
-C {lab_pin.sym} 620 0 0 0 {name=l_M1_G lab=nbiasf}
-C {lab_pin.sym} 660 30 0 1 {name=l_M1_S lab=vss}
-C {lab_pin.sym} 660 0 0 1 {name=l_M1_B lab=vss}
-T {follower sink in 4 um fingers of the nbiasf unit, about 40 uA each} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M2
+C {lab_pin.sym} 920 -30 0 1 {name=l_M1_D lab=ck}
+C {lab_pin.sym} 880 0 0 0 {name=l_M1_G lab=nbiasf}
+C {lab_pin.sym} 920 30 0 1 {name=l_M1_S lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l_M1_B lab=vss}
+T {follower sink in 4 um fingers of the nbiasf unit, about 40 uA each} 860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 0 0 0 {name=M2
 l=0.45u
 w=\{sinkw\}
 ng=\{sinkng\}
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l_M2_D lab=ckb}
-C {lab_pin.sym} 880 0 0 0 {name=l_M2_G lab=nbiasf}
-C {lab_pin.sym} 920 30 0 1 {name=l_M2_S lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l_M2_B lab=vss}
-T {follower sink} 860 50 0 0 0.2 0.2 {}
-C {capa.sym} 1160 0 0 0 {name=Cw1
+C {lab_pin.sym} 1180 -30 0 1 {name=l_M2_D lab=ckb}
+C {lab_pin.sym} 1140 0 0 0 {name=l_M2_G lab=nbiasf}
+C {lab_pin.sym} 1180 30 0 1 {name=l_M2_S lab=vss}
+C {lab_pin.sym} 1180 0 0 1 {name=l_M2_B lab=vss}
+T {follower sink} 1120 50 0 0 0.2 0.2 {}
+C {capa.sym} 1420 0 0 0 {name=Cw1
 m=1
 value=3f}
-C {lab_pin.sym} 1160 -30 0 0 {name=l_Cw1_p lab=ck}
-C {lab_pin.sym} 1160 30 0 0 {name=l_Cw1_m lab=vss}
-T {30 um of Metal2 to both latches, 3 fF} 1120 50 0 0 0.2 0.2 {}
-C {capa.sym} 1420 0 0 0 {name=Cw2
+C {lab_pin.sym} 1420 -30 0 0 {name=l_Cw1_p lab=ck}
+C {lab_pin.sym} 1420 30 0 0 {name=l_Cw1_m lab=vss}
+T {30 um of Metal2 to both latches, 3 fF} 1380 50 0 0 0.2 0.2 {}
+C {capa.sym} 120 260 0 0 {name=Cw2
 m=1
 value=3f}
-C {lab_pin.sym} 1420 -30 0 0 {name=l_Cw2_p lab=ckb}
-C {lab_pin.sym} 1420 30 0 0 {name=l_Cw2_m lab=vss}
-T {30 um of Metal2, 3 fF} 1380 50 0 0 0.2 0.2 {}
-C {capa.sym} 120 260 0 0 {name=Cw3
+C {lab_pin.sym} 120 230 0 0 {name=l_Cw2_p lab=ckb}
+C {lab_pin.sym} 120 290 0 0 {name=l_Cw2_m lab=vss}
+T {30 um of Metal2, 3 fF} 80 310 0 0 0.2 0.2 {}
+C {capa.sym} 380 260 0 0 {name=Cw3
 m=1
 value=2f}
-C {lab_pin.sym} 120 230 0 0 {name=l_Cw3_p lab=mp}
-C {lab_pin.sym} 120 290 0 0 {name=l_Cw3_m lab=vss}
-T {20 um of Metal2 master to slave, 2 fF} 80 310 0 0 0.2 0.2 {}
-C {capa.sym} 380 260 0 0 {name=Cw4
+C {lab_pin.sym} 380 230 0 0 {name=l_Cw3_p lab=mp}
+C {lab_pin.sym} 380 290 0 0 {name=l_Cw3_m lab=vss}
+T {20 um of Metal2 master to slave, 2 fF} 340 310 0 0 0.2 0.2 {}
+C {capa.sym} 640 260 0 0 {name=Cw4
 m=1
 value=2f}
-C {lab_pin.sym} 380 230 0 0 {name=l_Cw4_p lab=mn}
-C {lab_pin.sym} 380 290 0 0 {name=l_Cw4_m lab=vss}
-T {20 um of Metal2, 2 fF} 340 310 0 0 0.2 0.2 {}
-C {capa.sym} 640 260 0 0 {name=Cw5
+C {lab_pin.sym} 640 230 0 0 {name=l_Cw4_p lab=mn}
+C {lab_pin.sym} 640 290 0 0 {name=l_Cw4_m lab=vss}
+T {20 um of Metal2, 2 fF} 600 310 0 0 0.2 0.2 {}
+C {capa.sym} 900 260 0 0 {name=Cw5
 m=1
 value=4f}
-C {lab_pin.sym} 640 230 0 0 {name=l_Cw5_p lab=outp}
-C {lab_pin.sym} 640 290 0 0 {name=l_Cw5_m lab=vss}
-T {40 um of Metal3 to the next stage, 4 fF} 600 310 0 0 0.2 0.2 {}
-C {capa.sym} 900 260 0 0 {name=Cw6
+C {lab_pin.sym} 900 230 0 0 {name=l_Cw5_p lab=outp}
+C {lab_pin.sym} 900 290 0 0 {name=l_Cw5_m lab=vss}
+T {40 um of Metal3 to the next stage, 4 fF} 860 310 0 0 0.2 0.2 {}
+C {capa.sym} 1160 260 0 0 {name=Cw6
 m=1
 value=4f}
-C {lab_pin.sym} 900 230 0 0 {name=l_Cw6_p lab=outn}
-C {lab_pin.sym} 900 290 0 0 {name=l_Cw6_m lab=vss}
-T {40 um of Metal3, 4 fF} 860 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 230 0 0 {name=l_Cw6_p lab=outn}
+C {lab_pin.sym} 1160 290 0 0 {name=l_Cw6_m lab=vss}
+T {40 um of Metal3, 4 fF} 1120 310 0 0 0.2 0.2 {}
 T {Sizes are instance parameters: tailw and tailng set both latch tails, rload the latch loads, sinkw and sinkng} -40 520 0 0 0.2 0.2 {}
-T {the follower sinks.} -40 580 0 0 0.2 0.2 {}
+T {the follower sinks, rcol the collector resistor.} -40 580 0 0 0.2 0.2 {}
 T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the stage is drawn.} -40 640 0 0 0.2 0.2 {}
 C {sibro_latch.sym} 640 800 0 0 {name=x1 tailw=\{tailw\} tailng=\{tailng\} rload=\{rload\}}
 C {lab_pin.sym} 540 800 0 0 {name=l_x1_dp lab=outn}

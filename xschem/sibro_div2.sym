@@ -5,8 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname tailw=@tailw tailng=@tailng rload=@rload sinkw=@sinkw sinkng=@sinkng"
-template="name=x1 tailw=60u tailng=12 rload=1.0e-6 sinkw=24u sinkng=6"
+format="@name @pinlist @symname tailw=@tailw tailng=@tailng rload=@rload sinkw=@sinkw sinkng=@sinkng rcol=@rcol"
+template="name=x1 tailw=60u tailng=12 rload=1.0e-6 sinkw=24u sinkng=6 rcol=3.6e-6"
 }
 V {}
 S {}

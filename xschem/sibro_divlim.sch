@@ -116,7 +116,7 @@ C {lab_pin.sym} 400 490 0 1 {name=l_Q3_C lab=outn}
 C {lab_pin.sym} 360 520 0 0 {name=l_Q3_B lab=outp}
 C {lab_pin.sym} 400 550 0 1 {name=l_Q3_E lab=eh}
 C {lab_pin.sym} 400 520 0 1 {name=l_Q3_S lab=vss}
-T {cross-coupled pair, raises the gain at low frequencies} 340 570 0 0 0.2 0.2 {}
+T {cross-coupled pair, holds the output while the input is still} 340 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 520 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
@@ -149,18 +149,17 @@ C {lab_pin.sym} 100 780 0 0 {name=l_M2_G lab=nbiasf}
 C {lab_pin.sym} 140 810 0 1 {name=l_M2_S lab=vss}
 C {lab_pin.sym} 140 780 0 1 {name=l_M2_B lab=vss}
 T {50 fingers of the 4 um nbiasf unit, 2 mA; thick oxide, the node reaches 1.7 V} 80 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 780 0 0 {name=M3
-l=0.45u
-w=64u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 400 750 0 1 {name=l_M3_D lab=eh}
-C {lab_pin.sym} 360 780 0 0 {name=l_M3_G lab=nbiasf}
-C {lab_pin.sym} 400 810 0 1 {name=l_M3_S lab=vss}
-C {lab_pin.sym} 400 780 0 1 {name=l_M3_B lab=vss}
-T {16 fingers: the stage latches at typ and at -40 C, and at 125 C it rests with too little margin} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 780 0 0 {name=R9
+w=1e-6
+l=6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 380 750 0 0 {name=l_R9_P lab=eh}
+C {lab_pin.sym} 380 810 0 0 {name=l_R9_M lab=vss}
+T {1.8 kohm tail, about 0.8 mA at typ: its current rises as Vbe falls, so the cross pair's loop gain stays above 1.5 at 125 C (about 1.6 by hand), where a 16-finger sink gave 0.48 mA and no latch} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R6
 w=2e-6
 l=0.88e-6
@@ -207,7 +206,7 @@ value=1f}
 C {lab_pin.sym} 900 1010 0 0 {name=l_Cw4_p lab=eh}
 C {lab_pin.sym} 900 1070 0 0 {name=l_Cw4_m lab=vss}
 T {10 um of Metal1, 1 fF} 860 1090 0 0 0.2 0.2 {}
-T {The input is AC-coupled, so a still input of any static offset reaches the pair as the 20 mV built-in offset alone, which the stage} -40 1300 0 0 0.2 0.2 {}
-T {amplifies to more than the 75 mV that keeps stage 1 still at 125 C. Stage 1 then never sees the balanced clock on which a CML divider free-runs.} -40 1360 0 0 0.2 0.2 {}
-T {A running input arrives with zero mean, and the offset moves its duty by a few percent at 150 mV. The cross-coupled pair adds gain at low frequencies.} -40 1420 0 0 0.2 0.2 {}
+T {The input is AC-coupled, so a still input of any static offset reaches the pair as the 3 mV built-in offset alone, which picks the state} -40 1300 0 0 0.2 0.2 {}
+T {in which the cross-coupled pair latches: 89 to 171 mV at rest over the four corners (release bench). Stage 1 then never sees the balanced clock on which a CML divider free-runs.} -40 1360 0 0 0.2 0.2 {}
+T {A running input of 150 mV overdrives the latch: the input pair's 2 mA against the cross pair's 0.8 mA.} -40 1420 0 0 0.2 0.2 {}
 T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the cell is drawn.} -40 1480 0 0 0.2 0.2 {}

@@ -139,7 +139,12 @@ def ratio_cycles(raw, level):
 
 
 def full_toggles(t, signal, times):
-    """Crossings from one full level to the other, at TOGGLE_SWING of the steady swing."""
+    """Crossings from one full level to the other, at TOGGLE_SWING of the steady swing.
+
+    A runt (two crossings with no full level between) is no toggle. A slow
+    transition that wavers about zero (an odd number of crossings with no
+    full level between) is one toggle, at its last crossing.
+    """
     if times.size == 0:
         return times
     steady = np.percentile(np.abs(signal[t >= times[0]]), 90)
@@ -150,7 +155,16 @@ def full_toggles(t, signal, times):
     for first, last in zip(firsts, lasts):
         segment = signal[first:last]
         full.append(segment.size > 0 and np.max(np.abs(segment)) >= TOGGLE_SWING * steady)
-    return np.array([at for at, before, after in zip(times, full[:-1], full[1:]) if before and after])
+    toggles = []
+    start = None
+    for index, at in enumerate(times):
+        if full[index]:
+            start = index
+        if start is not None and full[index + 1]:
+            if (index - start) % 2 == 0:
+                toggles.append(at)
+            start = None
+    return np.array(toggles)
 
 
 def stage1_toggles(raw, edges):
