@@ -63,14 +63,16 @@ save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
 + v(xdiv.s7p) v(xdiv.s7n)
 
-* 128 cycles of 18.2 GHz end 7 ns after stage 1 first toggles, and 2 ns more
-* cover the converter
-tran 1p 17n 0 2p uic
+* Stage 1 first toggles up to 1.8 ns after the release, 128 cycles of 18.2 GHz
+* take 7 ns more, and the converter up to 1.1 ns (slow_cold); the run leaves
+* about 1 ns beyond that
+tran 1p 18n 0 2p uic
 write start_18g2.raw
 
 alterparam fin=36g
 reset
-tran 1p 13.5n 0 2p uic
+* 128 cycles of 36 GHz take 3.6 ns
+tran 1p 14.5n 0 2p uic
 write start_36g.raw
 .endc
 

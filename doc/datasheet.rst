@@ -706,76 +706,72 @@ python3 -m sibro.counter reset at commit ede3554).
 
 With test_en high and a valid band, tst biases the buffer, the divider and the
 converter. While rst_n is low, band is 11 or tst is low, the divider is held in
-reset and div_clk stays low. The first stage is also held in reset until the
-input detector sees the divider input running. The detector compares the
-collector currents of two npn on the input with those of a matched pair on the
-input's mean, so a static differential offset does not release the stage
-without mismatch. Its trip amplitude rises with temperature, from 62 to 69 mV
-peak at -40 C through 77 to 83 mV at 27 C to 101 to 116 mV at 125 C (review of
-the redesigned input detection). The whole chain waits for an arm timer, which
-runs for 3.0 to 4.1 ns once tst, vtest and the bias are all up, so a latch is
-never let go while its tail current is still rising, and the detector's
-settling after power-up or a late tst releases nothing. The release of stage 1
-is latched until the next reset.
+reset and div_clk stays low. The whole chain also waits for an arm timer, a
+15 fF capacitor charged from a mirror of ibias once tst, vtest and the bias are
+up, so that no latch is let go while its tail current is still rising. The hold
+line of stages 2 to 8 falls first; stage 1's follows through a 20 kohm, 37 fF
+delay, so stages 2 to 8 are always running before stage 1 first toggles and
+the first div_clk edge comes 128 input cycles after that toggle.
 
-The testbench div_start releases the reset 0.5 ns after the supplies reach
-their levels and starts a 150 mV input 3.3 ns later. Stage 1 stays held until
-the input runs and first toggles 18 to 39 cycles of 18.2 GHz and 34 to 84
-cycles of 36 GHz after it starts. The chain's first div_clk edge then follows
-128 input cycles after stage 1's first toggle at both frequencies. With no
-input the chain gives no edge over 10 ns after the release at a static offset
-of 0, 50 or 100 mV, with tst rising 3.5 ns after the release, or with vtest
-4 ns after vdd (div_start, four corners, 2026-12-24).
+Stage 1 is clocked by a limiter (sibro_divlim): an input pair on 2 mA, AC-coupled
+through 80 fF with a 3 mV built-in offset, and a cross-coupled pair whose tail
+is a 2.0 kohm resistor. While the input is still, whatever its static offset,
+the cross pair latches the output in the state that the offset picks, so stage
+1 never sees the balanced clock on which a CML divider free-runs. A running
+input of 150 mV overdrives the latch. The resistor's current rises as Vbe falls,
+which keeps the latch's loop gain above 1 at 125 C, where a sink that tracks
+the tails did not latch (design failures, entry 53).
 
-The least divider-input amplitude from which the chain divides 36 GHz by
-exactly 256 is given below, from a sweep of 60 to 150 mV peak between inp and
-inn (make div_sensitivity, 2026-12-24, on the divider of commit 4c76037). The
-least amplitudes equal those of commit 15471c2, before the arm timer and
-the latched release. At slow 120 mV gives no ratio. Slow is where the detector
-trips highest (review of the redesigned input detection) and the latches have
-the least loop gain (design failures, entry 41).
+Two figures describe the start. From the reset release with the tank already
+running, as a tester applies them, stage 1 first toggles after release_ns, whose
+budget is 2.5 ns. From the start of an input with the reset long released,
+stage 1 must toggle within 8 input cycles (rows release_18g2, release_36g and
+release_41g, driven through the buffer from the tank pins at 300 mV in each
+band's mode pattern). With no input the chain gives no edge over 10 ns after
+the release at a static offset of 0, 50 or 100 mV at the divider input, with
+tst rising after the release, or with vtest after vdd (divider_idle). The
+figures of these rows are in the results table of section 4, with the run that
+made them.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - Least amplitude
-     - 100 mV
-     - 150 mV
-     - 80 mV
-     - 80 mV
-
-The chain has three divide-by-2 cells on one parametrised latch, tapered by the
-rate each stage sees, as the table below gives. Every stage holds the same
-swing of about 0.3 V at typ, which keeps the latch's loop gain at 125 C.
+The chain is one divide-by-2 leaf (sibro_div2) on one parametrised latch,
+placed eight times with sizes tapered by the rate each stage sees, as the table
+below gives. Each stage's clock followers share a collector resistor from
+vtest, which keeps their Vce at or below 1.6 V on entering test mode (row
+test_path_vce).
 
 .. list-table::
    :header-rows: 1
 
    * - Stages
-     - Cell
      - Input
      - Latch tail
      - Load
+     - Follower sinks
+     - Follower collector
    * - 1
-     - sibro_div2f
      - 16 to 41 GHz
-     - 120 um, about 1.5 mA
+     - 120 um, 24 fingers
      - 0.85 um rppd
-   * - 2 to 4
-     - sibro_div2
+     - 16 fingers, about 0.6 mA each
+     - 150 ohm
+   * - 2
      - up to 20.5 GHz
-     - 60 um, about 0.75 mA
+     - 60 um, 12 fingers
      - 1 um rppd
+     - 6 fingers
+     - 500 ohm
+   * - 3 and 4
+     - up to 10.3 GHz
+     - 60 um, 12 fingers
+     - 1 um rppd
+     - 4 fingers
+     - 500 ohm
    * - 5 to 8
-     - sibro_div2l
      - up to 2.6 GHz
-     - 30 um, about 0.38 mA
+     - 30 um, 6 fingers
      - 2 um rppd
+     - 2 fingers
+     - 500 ohm
 
 The converter's coupled inputs are clamped to vss while tst is low, and the
 clamps and a hold switch on the comparator output engage within 0.5 ns of tst

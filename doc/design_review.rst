@@ -365,7 +365,106 @@ cancellation without mismatch (under 1 mV at rest), the full drive of the
 switch once fired (g at 2.08 to 2.65 V) and the held chain with vtest 5 ns
 ahead of vdd.
 
-6 Found sound
+6 Review of the drawn core and of the test-path plan
+===================================================
+
+The drawn core was read from a clean-clone CI run, the make targets' records
+and a few reruns, and the plan for the test path was read with the last CI
+run's figures and a few operating points, both against the test path's purpose:
+a production tester that reads the tank through the counter. Each finding
+below names the run that covers it. Findings 43 (the drawn front's pins) and
+44 (the FoM with one band's power) are not taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Test-path npn13G2 above 1.6 V in steady test mode
+     - make supply_order read stage 2's clock follower at 1.70 V (typ) and 1.86 V (fast), and the npn13G2v reset devices at 2.21 V (fast).
+     - serious
+     - The followers of each divide-by-2 share a collector resistor from vtest (design failures, entry 54); own rows test_path_vce and test_path_vce_hv.
+     - entry at four corners (commit 144616d): 1.20 to 1.51 V and 1.23 to 1.79 V. make supply_order at this commit: pending (supply_order_record).
+   * - 32
+     - The release depends on the buffer's common mode
+     - Behind the real buffer at slow_cold a 300 mV tank never released stage 1 (make chain).
+     - serious
+     - An AC-coupled limiter replaces the detector (design failures, entries 51 to 53); the release rows drive the real buffer from the tank pins.
+     - release at four corners: 1.3 to 6.2 cycles. make chain not rerun: pending (chain_record).
+   * - 33
+     - The first edge comes late
+     - Stage 1 first toggled 18 to 84 cycles after the input started, about 295 at slow and 41 GHz.
+     - serious
+     - The limiter clocks stage 1 from the first cycle; own rows release_18g2, release_36g and release_41g, at most 8 cycles.
+     - release at four corners (commit 144616d), worst 6.19 cycles at slow and 41 GHz.
+   * - 34
+     - A row's text claims more than its post measures
+     - divider_start_18g2 said "from reset release" but counts from stage 1's first toggle.
+     - moderate
+     - The rows' text now says "from stage 1's first toggle"; the latency from the reset release is printed as release_ns.
+     - div_start prints release_ns_18g2 and release_ns_36g: 0.92 to 1.74 ns (commit 144616d).
+   * - 35
+     - A slow start reads as a small tank
+     - An osc post read its amplitude in a window that could still hold the ramp.
+     - moderate
+     - Every osc and tune post rejects a tank that moves by more than 2% between its last two windows, and prints startup_ns.
+     - tests/test_post_tank.py; osc_low, osc_mid and osc_high.
+   * - 36
+     - Transistors outside the leaves
+     - The divider's input section was 98 device cards of hand-written SPICE, and two copies of the divide-by-2.
+     - moderate
+     - Leaves sibro_divbias, sibro_divctl, sibro_divlim and one sibro_div2 with its sizes as instance parameters; spice/sibro_divider.spice only places them.
+     - make netlists; every bench of the divider.
+   * - 37
+     - Tables say schematic where the core is extracted
+     - signoff labels every bench of a models configuration "on the schematic".
+     - moderate
+     - The results tables carry a netlist column written from a table of the benches; a row whose bench names no netlist stops the tables.
+     - tests/test_results.py; the README's and the datasheet's tables.
+   * - 38
+     - Crossings left failing
+     - slow_bcs: stage 6 or 8 out of turn, buffer_gain_41g 2.20; fast_wcs: osc_mid stopped on a timestep.
+     - serious
+     - A divider bias that tracks its load resistor and VT: not built.
+     - Pending (crossing_divider_hot, crossing_buffer_gain, crossing_fast_wcs_timestep, divider_bias_ptat).
+   * - 39
+     - A release bound from the reset release cannot hold the 128
+     - Stage 1 starts 11 to 12 cycles after the reset release by design, so counting from it would read 139 or more.
+     - serious
+     - The 8-cycle rows run from input start with the reset long released; release_ns is printed with its budget in the datasheet.
+     - release and div_start.
+   * - 40
+     - The Vce row would sit in a bench that cannot show the overstress
+     - The div bench has no buffer, one tst rise, no input and 150 mV.
+     - serious
+     - The entry bench: real buffer, the corner's largest tank at the tank pins, tst raised with div_rst following, four corners.
+     - entry (about 40 to 75 CPU seconds a corner).
+   * - 41
+     - The planned benches overrun the CI budget
+     - About 172 CPU minutes by the plan's figures.
+     - serious
+     - An idle-only mismatch deck (divider_idle), one power-up for the three release frequencies, and each new bench's CPU time stated.
+     - The README's CI figures; pending (ci_cpu_budget).
+   * - 42
+     - startup_ns and the growth check fail as first defined
+     - At fast the tank reached 90% before the kick; at slow the high band still rose 20% at 7 ns.
+     - moderate
+     - startup_ns from the enabling event, osc runs past the slowest 90% point plus two windows, 2% between the last two windows.
+     - osc_low, osc_mid and osc_high at four corners in CI.
+   * - 45
+     - The test path has no wire loads
+     - The buffer, divider, converter and bias schematics carried none.
+     - moderate
+     - Ideal capacitors at about 0.1 fF/um on the signal nodes of every undrawn test-path leaf, each with its route beside it; the port route stays with the tank budget.
+     - Every bench of the test path; pending (buffer_port_wire_load).
+
+7 Found sound
 =============
 
 The reviewers found sound the port groups, the cancellation of the base drive

@@ -550,3 +550,131 @@ itl4 did not help. The tank benches now hold clk_ref still, since no tank row
 reads the counter, the supplies ramp over 1 ns and rst_n rises in 500 ps, and
 the whole-circuit run puts a 1 Tohm shunt on every node. Each failing case then
 ran through.
+
+51 The input detector released stage 1 too late
+===============================================
+
+Stage 1 first toggled 18 to 84 input cycles after a 150 mV input started
+(div_start, four corners), about 295 cycles at slow and 41 GHz (make
+div_range), and behind the real buffer at slow_cold a 300 mV tank never
+released it (make chain): the detector's comparator crossed its threshold
+slowly and depended on the buffer's common mode. The detector is gone. An
+AC-coupled limiter (sibro_divlim) now clocks stage 1 and latches in a fixed
+state while its input is still, so stage 1 can be let go with the reset and
+never sees the balanced clock on which it would free-run.
+
+52 The limiter's rest state against its sensitivity
+===================================================
+
+A limiter that rests on a built-in offset alone needs a large offset to keep
+stage 1 still at 125 C, and a latch that rests firmly needs more input to let
+go at 41 GHz. Cross pairs of 18, 20 and 24 fingers, larger built-in offsets,
+rsil loads and unequal loads each failed either divider_ratio_mismatch at typ
+or the rest state at slow, and a Schmitt trigger, filtered feedback and
+coupling at the output were tried and dropped. A 3 mV built-in offset, which
+only picks the state, and a 16-finger cross pair passed the ten mismatch
+samples at typ; entry 53 gives its tail.
+
+53 The limiter's latch let go at 125 C
+======================================
+
+With the cross pair on a 16-finger sink, its current fell to about 0.48 mA at
+slow while VT rose by a third, its loop gain came near 1, and the output
+rested at 29 mV. Stage 1 then free-ran near 5 GHz with a still tank: one
+div_clk edge at slow in divider_idle, and in the release bench stage 1 toggled
+at 7.43 ns with still pins. A 20-finger sink fixed the rest state but the
+release bench again failed at slow. The cross pair's tail is now an rppd
+from its emitters, whose current rises as Vbe falls. At 1.8 kohm (0.8 mA at
+typ) one of the ten mismatch samples of div at typ read 316 cycles, as the
+stronger latch kept the limiter from following a 150 mV input; at 2.2 kohm
+the limiter again did not latch at slow. At 2.0 kohm the output rests at
+71 mV at slow, divider_idle reads 0 and the ten mismatch samples read 256.
+
+54 Stage 2's clock follower past 1.6 V on entering test mode
+============================================================
+
+With the tank running, raising tst and then releasing div_rst overshot the
+tail bias line, and the clock followers, whose collectors sat on vtest, read
+up to 1.64 V at fast on xdiv.xs2.xq2 (entry bench). The followers of each
+divide-by-2 now share a collector resistor from vtest (500 ohm on stages 2 to
+8, 150 ohm on stage 1, where the followers carry 0.6 mA), and the bias
+replica's internal node is damped by 30 fF and the tail line decoupled by
+0.5 pF: 1.20 to 1.51 V on the npn13G2 and 1.23 to 1.79 V on the npn13G2v at
+four corners (entry, commit 144616d).
+
+55 Followers that rectified the clock
+=====================================
+
+A divide-by-2 whose two clock followers had unequal sinks or an offset
+resistor on one side turned a running clock into a shift of its mean, like
+a peak detector, and moved the toggle range. The followers are now
+symmetric, and every nbiasf sink is built from the same 4 um finger as the
+replica, because sinks of other finger widths did not carry the replica's
+current per micron.
+
+56 Timestep too small at the reset devices
+==========================================
+
+The latch's reset device, with its collector on vtest, stopped several runs on
+a timestep too small when the hold lines fell. The reset is now cascoded (a
+second npn13G2 with its base on vtest), a 100 kohm rhigh bleeds its middle
+node to the tail, and the entry bench shunts every node with 1 Tohm.
+
+57 A wire load on the tank ports moved the mid band
+===================================================
+
+With 5 fF on each of the buffer's four port wires, tune_mid's top fell from
+24.43 to 24.17 GHz at slow, below its 24.3 GHz limit. The route belongs to
+the tank budget, so the estimate is not in the buffer's schematic; it is open
+until the front is drawn (signoff/pending, buffer_port_wire_load).
+
+58 A wavering stage-1 transition read as no toggle
+==================================================
+
+At slow_cold and 36 GHz the first toggle of stage 1 crossed zero three times
+within 7 ps, because stage 1 leaves its reset while the input runs. The post
+dropped the three crossings as runts and read 127 cycles where the chain had
+counted 128. It now counts an odd run of crossings with no full level between
+them as one toggle at its last crossing (tests/test_post_chain.py), and reads
+128.
+
+59 Runts of the release sent stage 2 near balance
+=================================================
+
+With the resistor-tailed limiter, div_start at slow and 36 GHz read 106 cycles
+against 128. Stage 1 leaves its reset over about 0.15 ns, its first cycles
+are runts of under 50 mV, stage 2 sat near balance for about 60 ps, and
+stages 3 and 4 each took an extra toggle. A stage-1 hold line with twice the
+current and half the resistor fell little faster and read 124 at slow, and
+at slow_cold div_clk never rose, because its 8 um cascode could not pass
+0.8 mA and the line fell by only 0.25 V. Open (signoff/pending,
+sibro:spec:divider_start_36g).
+
+60 Test current over budget
+===========================
+
+The limiter (2.8 mA) and stage 1's 0.6 mA followers took the test supply to
+26.8 mA at typ and 33.2 mA at fast (system, commit 144616d), against the
+plan's 30 mA. Scaling the tails of stages 3 to 8 with their input rate saves
+about 2.1 mA at typ, which by hand still leaves about 30.6 mA at fast. Open
+(signoff/pending, sibro:spec:test_current).
+
+61 The first-edge bench ended at the converter's edge
+====================================================
+
+At slow_cold the converter takes about 1.0 ns from stage 8's edge to div_clk,
+and the 36 GHz run of div_start ended 7 ps after div_clk rose. The 2 fF wire
+load on the converter's comparator output made it 58 ps later, and the post
+found no div_clk edge at either frequency. The runs now end about 1 ns after
+the latest expected edge (18 and 14.5 ns).
+
+62 One mismatch sample of the idle chain free-runs at 125 C
+==========================================================
+
+With the 2.0 kohm tail, one of the ten mismatch samples of divider_idle at
+slow gave 2 div_clk edges at 0, 50 and 100 mV of static offset, while the
+nominal run gives none at four corners. The limiter's rest level at 125 C
+(71 mV) leaves too little room for a sample's offsets, and a stronger latch
+loses a 150 mV input at typ (entry 53). A latch current that tracks VT, as the
+planned divider bias does, is the fix in view. Open (signoff/pending,
+sibro:spec:divider_idle_mismatch).

@@ -151,7 +151,7 @@ C {lab_pin.sym} 140 780 0 1 {name=l_M2_B lab=vss}
 T {50 fingers of the 4 um nbiasf unit, 2 mA; thick oxide, the node reaches 1.7 V} 80 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 780 0 0 {name=R9
 w=1e-6
-l=6e-6
+l=6.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -159,7 +159,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 750 0 0 {name=l_R9_P lab=eh}
 C {lab_pin.sym} 380 810 0 0 {name=l_R9_M lab=vss}
-T {1.8 kohm tail, about 0.8 mA at typ: its current rises as Vbe falls, so the cross pair's loop gain stays above 1.5 at 125 C (about 1.6 by hand), where a 16-finger sink gave 0.48 mA and no latch} 340 830 0 0 0.2 0.2 {}
+T {2.0 kohm tail, about 0.7 mA at typ: its current rises as Vbe falls, so the cross pair still latches at 125 C, where a 16-finger sink gave 0.48 mA and no latch; 1.8 kohm failed mismatch at typ, 2.2 kohm did not latch at slow} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R6
 w=2e-6
 l=0.88e-6
@@ -207,6 +207,6 @@ C {lab_pin.sym} 900 1010 0 0 {name=l_Cw4_p lab=eh}
 C {lab_pin.sym} 900 1070 0 0 {name=l_Cw4_m lab=vss}
 T {10 um of Metal1, 1 fF} 860 1090 0 0 0.2 0.2 {}
 T {The input is AC-coupled, so a still input of any static offset reaches the pair as the 3 mV built-in offset alone, which picks the state} -40 1300 0 0 0.2 0.2 {}
-T {in which the cross-coupled pair latches: 89 to 171 mV at rest over the four corners (release bench). Stage 1 then never sees the balanced clock on which a CML divider free-runs.} -40 1360 0 0 0.2 0.2 {}
-T {A running input of 150 mV overdrives the latch: the input pair's 2 mA against the cross pair's 0.8 mA.} -40 1420 0 0 0.2 0.2 {}
+T {in which the cross-coupled pair latches: 71 mV at rest at slow (release bench). Stage 1 then never sees the balanced clock on which a CML divider free-runs.} -40 1360 0 0 0.2 0.2 {}
+T {A running input of 150 mV overdrives the latch: the input pair's 2 mA against the cross pair's 0.7 mA.} -40 1420 0 0 0.2 0.2 {}
 T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the cell is drawn.} -40 1480 0 0 0.2 0.2 {}
