@@ -59,6 +59,7 @@ set num_threads=1
 * stopping with a time step too small as a latch leaves its reset.
 option method=gear reltol=1e-3 rshunt=1e12
 save v(inp) v(inn) v(rst) v(div_clk) v(xdiv.s1p) v(xdiv.s1n)
++ v(xdiv.xin.lp) v(xdiv.xin.ln)
 
 * 10 ns after the release at three static offsets
 tran 1p 12n 0 5p uic

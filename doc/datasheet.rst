@@ -735,7 +735,8 @@ made them.
 
 The chain is one divide-by-2 leaf (sibro_div2) on one parametrised latch,
 placed eight times with sizes tapered by the rate each stage sees, as the table
-below gives. Each stage's clock followers share a collector resistor from
+below gives; a finger carries about 40 uA at typ, and each load grows as its
+tail shrinks, so stages 2 to 8 each swing about 150 mV a side. Each stage's clock followers share a collector resistor from
 vtest, which keeps their Vce at or below 1.6 V on entering test mode (row
 test_path_vce).
 
@@ -750,27 +751,39 @@ test_path_vce).
      - Follower collector
    * - 1
      - 16 to 41 GHz
-     - 120 um, 24 fingers
-     - 0.85 um rppd
-     - 16 fingers, about 0.6 mA each
+     - 24 fingers, about 0.96 mA
+     - 0.85 um rppd, 290 ohm
+     - 16 fingers, about 0.64 mA each
      - 150 ohm
    * - 2
      - up to 20.5 GHz
-     - 60 um, 12 fingers
-     - 1 um rppd
-     - 6 fingers
-     - 500 ohm
-   * - 3 and 4
-     - up to 10.3 GHz
-     - 60 um, 12 fingers
-     - 1 um rppd
+     - 12 fingers, about 0.48 mA
+     - 1 um rppd, 335 ohm
      - 4 fingers
      - 500 ohm
-   * - 5 to 8
-     - up to 2.6 GHz
-     - 30 um, 6 fingers
-     - 2 um rppd
+   * - 3
+     - up to 10.3 GHz
+     - 8 fingers
+     - 1.5 um rppd, 480 ohm
+     - 4 fingers
+     - 500 ohm
+   * - 4
+     - up to 5.1 GHz
+     - 6 fingers
+     - 2 um rppd, 630 ohm
      - 2 fingers
+     - 500 ohm
+   * - 5
+     - up to 2.6 GHz
+     - 4 fingers
+     - 3 um rppd, 930 ohm
+     - 2 fingers
+     - 500 ohm
+   * - 6 to 8
+     - up to 1.3 GHz
+     - 3 fingers
+     - 4 um rppd, 1.2 kohm
+     - 1 finger
      - 500 ohm
 
 The converter's coupled inputs are clamped to vss while tst is low, and the

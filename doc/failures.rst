@@ -655,9 +655,10 @@ sibro:spec:divider_start_36g).
 
 The limiter (2.8 mA) and stage 1's 0.6 mA followers took the test supply to
 26.8 mA at typ and 33.2 mA at fast (system, commit 144616d), against the
-plan's 30 mA. Scaling the tails of stages 3 to 8 with their input rate saves
-about 2.1 mA at typ, which by hand still leaves about 30.6 mA at fast. Open
-(signoff/pending, sibro:spec:test_current).
+plan's 30 mA. The tails and followers of stages 3 to 8 now shrink with their
+clock rate, each load growing as its tail shrinks (entry 63 gives a cut that
+failed): 23.7 mA at typ and 29.3 mA at fast (system, at the commit that made the
+change, with the extracted core and the rest schematic).
 
 61 The first-edge bench ended at the converter's edge
 ====================================================
@@ -675,6 +676,18 @@ With the 2.0 kohm tail, one of the ten mismatch samples of divider_idle at
 slow gave 2 div_clk edges at 0, 50 and 100 mV of static offset, while the
 nominal run gives none at four corners. The limiter's rest level at 125 C
 (71 mV) leaves too little room for a sample's offsets, and a stronger latch
-loses a 150 mV input at typ (entry 53). A latch current that tracks VT, as the
-planned divider bias does, is the fix in view. Open (signoff/pending,
-sibro:spec:divider_idle_mismatch).
+loses a 150 mV input at typ (entry 53). With the tapered chain of entry 60,
+whose devices draw other samples, the ten samples give no edge and the limiter
+rests at 61 to 150 mV, so the row is met with a thin margin. A latch current
+that tracks VT, as the planned divider bias does, is the fix in view
+(signoff/pending, divider_idle_margin).
+
+63 A slower hold line left stages 3 and 4 half reset
+====================================================
+
+To save test current, the hold line of stages 2 to 8 was given half its pull-
+down current and twice its resistor. At slow it then fell so slowly that
+stages 3 and 4 were still partly in reset when stage 1 started, followed both
+edges of their clock for a few cycles, and div read 228 cycles at slow. The
+hold line keeps its 0.2 mA and 5 kohm; the current is saved in the tails and
+followers of stages 3 to 8 instead, which now shrink with their clock rate.

@@ -161,7 +161,14 @@ corners, for a change to the test path, and writes runs/crossings_divider.txt.
 
 Every figure below is from the schematic netlists, in the record that its
 target wrote at the commit and on the date that the record's first line
-names. A row that gave no value failed.
+names. A row that gave no value failed. The records of div_range, chain,
+supply_order and crossings were all made before the divider's input detector
+was replaced by the limiter (design failures, entries 51 to 53), and none has
+been rerun since; signoff/pending lists each. The CI benches release, entry
+and divider_idle cover the same ground on the current circuit at the four
+corners: the release from a 300 mV tank through the real buffer, the
+transistors' Vce on entering test mode with each corner's largest tank, and
+the still chain.
 
 7.1 Divider over the tuning range
 ---------------------------------

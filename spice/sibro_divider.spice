@@ -31,22 +31,27 @@ xin    inp inn rst s1p s1n hold nbias nbiasf ibias tst vtest vdd vss
 +      sibro_divider_input
 
 * Each stage toggles on the falling edge of the one before, so the chain
-* counts up. The followers shrink with the clock rate: 0.24 mA at 20 GHz,
-* 0.16 mA up to 10 GHz and 80 uA from 5 GHz down. Stages 5 to 8 take half
-* the tail and twice the load, to stay inside the test supply's budget.
+* counts up. Tails and followers shrink with the clock rate, and each load
+* grows as its tail shrinks, so stages 2 to 8 swing about 150 mV a side: the
+* test supply's budget is 30 mA at fast.
+*   stage 2, up to 20.5 GHz: 12 tail fingers, 335 ohm, followers 0.16 mA
+*   stage 3, up to 10.3 GHz:  8 fingers, 480 ohm, followers 0.16 mA
+*   stage 4, up to 5.1 GHz:   6 fingers, 630 ohm, followers 80 uA
+*   stage 5, up to 2.6 GHz:   4 fingers, 930 ohm, followers 80 uA
+*   stages 6 to 8, up to 1.3 GHz: 3 fingers, 1.2 kohm, followers 40 uA
 xs2    s1n s1p hold s2p s2n nbias nbiasf vtest vss sibro_div2
-+      tailw=60u tailng=12 rload=1e-6 sinkw=24u sinkng=6 rcol=3.6e-6
++      tailw=60u tailng=12 rload=1e-6 sinkw=16u sinkng=4 rcol=3.6e-6
 xs3    s2n s2p hold s3p s3n nbias nbiasf vtest vss sibro_div2
-+      tailw=60u tailng=12 rload=1e-6 sinkw=16u sinkng=4 rcol=3.6e-6
++      tailw=40u tailng=8 rload=1.5e-6 sinkw=16u sinkng=4 rcol=3.6e-6
 xs4    s3n s3p hold s4p s4n nbias nbiasf vtest vss sibro_div2
-+      tailw=60u tailng=12 rload=1e-6 sinkw=16u sinkng=4 rcol=3.6e-6
++      tailw=30u tailng=6 rload=2e-6 sinkw=8u sinkng=2 rcol=3.6e-6
 xs5    s4n s4p hold s5p s5n nbias nbiasf vtest vss sibro_div2
-+      tailw=30u tailng=6 rload=2e-6 sinkw=8u sinkng=2 rcol=3.6e-6
++      tailw=20u tailng=4 rload=3e-6 sinkw=8u sinkng=2 rcol=3.6e-6
 xs6    s5n s5p hold s6p s6n nbias nbiasf vtest vss sibro_div2
-+      tailw=30u tailng=6 rload=2e-6 sinkw=8u sinkng=2 rcol=3.6e-6
++      tailw=15u tailng=3 rload=4e-6 sinkw=4u sinkng=1 rcol=3.6e-6
 xs7    s6n s6p hold s7p s7n nbias nbiasf vtest vss sibro_div2
-+      tailw=30u tailng=6 rload=2e-6 sinkw=8u sinkng=2 rcol=3.6e-6
++      tailw=15u tailng=3 rload=4e-6 sinkw=4u sinkng=1 rcol=3.6e-6
 xs8    s7n s7p hold outp outn nbias nbiasf vtest vss sibro_div2
-+      tailw=30u tailng=6 rload=2e-6 sinkw=8u sinkng=2 rcol=3.6e-6
++      tailw=15u tailng=3 rload=4e-6 sinkw=4u sinkng=1 rcol=3.6e-6
 
 .ends sibro_divider

@@ -152,3 +152,11 @@ def test_full_swing_toggles_are_kept():
     signal = 0.2 * np.sin(2 * np.pi * 5e9 * t)
     times = np.arange(1, 20) / 10e9
     assert len(full_toggles(t, signal, times)) == len(times)
+
+
+def test_rest_level_is_read_at_the_end_of_the_idle_span():
+    t = np.arange(0, 13e-9, 1e-12)
+    vectors = {"v(rst)": VDD * (t < 1e-9).astype(float),
+               "v(xdiv.xin.lp)": 2.3 - 0.071 * (t > 2e-9), "v(xdiv.xin.ln)": 2.3 + 0 * t}
+    raw = Raw("test", "transient", ["time", *vectors], {"time": t, **vectors})
+    assert chain.rest_mv(raw, VDD / 2) == pytest.approx(71.0, abs=0.1)

@@ -208,6 +208,20 @@ def idle_edges(raw, level):
     return crossings(span, clock, level, rising=True).size
 
 
+def rest_mv(raw, level):
+    """Limiter output difference over the last ns of the idle span, in mV.
+
+    The count alone cannot show that device mismatch acts, so the idle bench
+    also prints the level at which the limiter rests: the margin that keeps
+    stage 1 from free-running.
+    """
+    t = raw.scale
+    t_from = release_time(raw, level)
+    end = t_from + IDLE_SPAN
+    span, rest = window(t, raw[f"v({CHAIN}xin.lp)"] - raw[f"v({CHAIN}xin.ln)"], end - 1e-9, end)
+    return abs(float(np.mean(rest))) * 1e3
+
+
 def mean_ma(raw, vector, t_from):
     return mean(raw.scale, raw[vector], t_from) * 1e3
 
@@ -319,10 +333,14 @@ def start():
 def idle():
     level = logic_level()
     counts = []
+    rests = []
     for tag in IDLE_RUNS:
-        counts.append(idle_edges(load(f"start_idle_{tag}.raw"), level))
+        raw = load(f"start_idle_{tag}.raw")
+        counts.append(idle_edges(raw, level))
+        rests.append(rest_mv(raw, level))
         emit(f"idle_edges_{tag}", counts[-1])
     emit("idle_edges", int(worst(counts, "max")))
+    emit("idle_rest_mv", worst(rests, "min"))
 
 
 def buffer():
