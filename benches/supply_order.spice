@@ -12,7 +12,7 @@
 * left out and the ports are driven like a running low-band tank, as in
 * buffer_tran, because a running VCO costs several times the test path per
 * ns and d_cosim puts the whole macro on the sparse solver.
-.param ramp=10n tank=0.6 fin=18.5g
+.param ramp=10n fin=18.5g
 .param enable=0.985u release=1.014u off1=1.026u on2=1.041u off2=1.051u
 
 * ---------------------------------------------------------------------------
@@ -55,11 +55,14 @@ xout_rst   rst  rst_in  vdd 0 sg13g2_buf_2
 * ---------------------------------------------------------------------------
 
 * each port swings half the tank amplitude about vdd, through 100 ohm, from
-* tank_at on
-vp1    t1 vdd dc 0 sin(0 {tank / 2} {fin} {tank_at})
-vp2    t2 vdd dc 0 sin(0 {tank / 2} {fin} {tank_at})
-vp3    t3 vdd dc 0 sin(0 {-tank / 2} {fin} {tank_at})
-vp4    t4 vdd dc 0 sin(0 {-tank / 2} {fin} {tank_at})
+* tank_at on. The amplitude is the corner's largest tank, as in the entry
+* bench: 0.87 V at fast, 0.70 V at typ, 0.60 V at slow and 0.53 V at
+* slow_cold (osc runs of the three bands).
+.func tank() {vdd > 1.3 ? 0.87 : (vdd > 1.17 ? 0.70 : (temper > 50 ? 0.60 : 0.53))}
+bp1    t1 vdd v = {tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
+bp2    t2 vdd v = {tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
+bp3    t3 vdd v = {-tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
+bp4    t4 vdd v = {-tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
 xrp1   t1 p1 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 xrp2   t2 p2 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 xrp3   t3 p3 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
