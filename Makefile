@@ -173,7 +173,7 @@ CROSSING_CORNERS = fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES ?= coil_ac varactor_ac bias_dc osc_mid buffer_tran div div_start
 PROBES           = build/runs/supply_order_probes.spice
 
-.PHONY: div_range chain supply_order band_change crossings crossings_divider varactor_q
+.PHONY: div_range release_phase chain supply_order band_change crossings crossings_divider varactor_q
 
 # record TARGET CONFIG BENCHES CORNERS
 define record
@@ -195,6 +195,10 @@ div_range: all
 # the varactor geometries and connections tried for the high band's Q
 varactor_q: all
 	$(call record,varactor_q,$(RUNS),varactor_ac varactor_q,typ)
+
+# div_start's 36 GHz case with the reset released at eight input phases
+release_phase: all
+	$(call record,release_phase,$(RUNS),release_phase,$(CORNERS))
 
 chain: all
 	$(call record,chain,$(RUNS),chain,$(CORNERS))

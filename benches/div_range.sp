@@ -50,10 +50,11 @@ xconv  dp dn div_clk tst iconv vdd 0 sibro_cml2cmos
 xln    lo div_clk 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xlp    lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
-* Each run holds 500 input cycles after the release. The ratio needs two
-* div_clk edges of one polarity, and the second rise comes 384 cycles after
-* stage 1 starts, which can lag the release by 45 cycles, plus the
-* converter's delay.
+* The ratio needs two div_clk edges of one polarity, and the second rise
+* comes 384 cycles after stage 1 starts. Stage 1 starts up to 1.8 ns after
+* the release (70 cycles at 41 GHz) and the converter adds up to 1.1 ns
+* (45 cycles, slow_cold), so the 41 GHz run holds about 615 cycles after the
+* release and the 16 GHz run about 500.
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -69,7 +70,7 @@ write range_16g.raw
 * above the highest tuning end plus 5%
 alterparam fin=41g
 reset
-tran 1p 17.2n 0 1p uic
+tran 1p 20n 0 1p uic
 write range_41g.raw
 .endc
 

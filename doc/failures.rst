@@ -691,3 +691,13 @@ stages 3 and 4 were still partly in reset when stage 1 started, followed both
 edges of their clock for a few cycles, and div read 228 cycles at slow. The
 hold line keeps its 0.2 mA and 5 kohm; the current is saved in the tails and
 followers of stages 3 to 8 instead, which now shrink with their clock rate.
+
+64 A kick on the hold line only moved the release
+=================================================
+
+To let stage 1 go within a cycle, a 25 fF capacitor was tried from the delay
+inverter's output into stage 1's hold line. The inverter, a 0.5 um device on
+a slow RC ramp, then took 0.7 ns to fall, so there was no kick, and the
+release came 0.5 ns later. div_start at slow then read 128 at 36 GHz, which
+shows only that the count depends on the input's phase at the release. The
+capacitor was not kept (signoff/pending, sibro:spec:divider_start_36g).

@@ -87,7 +87,9 @@ supply is up, and tst is then taken low for 15 ns, high for 10 ns and low
 again, with the reset following tst as sibro_ctrl drives it. The run holds the
 buffer, divider, converter and the real bias block, with the kit's
 sg13g2_buf_2 on vdd in place of sibro_ctrl's output cells, and the coil ports
-driven like a 600 mV low-band tank through 100 ohm. The cores are left out,
+driven like a low-band tank through 100 ohm at the corner's largest amplitude
+(0.87 V at fast, 0.70 V at typ, 0.60 V at slow, 0.53 V at slow_cold, as in
+the entry bench); records before commit 38d7582 drove 600 mV at every corner. The cores are left out,
 because a running VCO costs several times the test path per ns.
 
 The figures cover every thin-oxide MOS of the buffer, divider and converter

@@ -351,11 +351,25 @@ def buffer():
         emit(f"gain_{tag}", output_mv(raw, t_from) * 1e-3 / (BUFFER_GAIN_TANK / 2))
 
 
+PHASES = 8
+
+
+def phase():
+    """First-edge count at each eighth of the input period at the release."""
+    level = logic_level()
+    counts = []
+    for step in range(PHASES):
+        counts.append(first_edge_cycles(load(f"release_phase_{step}.raw"), level))
+        emit(f"first_edge_cycles_p{step}", counts[-1])
+    emit("phases_off", sum(1 for count in counts if count != RATIO // 2))
+
+
 def release_bench():
     release(load("release.raw"), logic_level())
 
 
-BENCHES = {"div": div, "start": start, "idle": idle, "buffer": buffer, "release": release_bench}
+BENCHES = {"div": div, "start": start, "idle": idle, "buffer": buffer, "release": release_bench,
+           "phase": phase}
 
 
 def main(argv):

@@ -146,6 +146,7 @@ Runs too long for CI are make targets that write their records to runs/:
 
 ```
 make div_range          # divider ratio at 16 and 41 GHz, four corners
+make release_phase      # first edge with the reset released at eight input phases
 make chain              # ratio behind a 300 mV high-band tank, four corners
 make supply_order       # each supply first by 1 us, tst toggled, four corners
 make band_change        # band code stepped through sibro_ctrl, typ and slow_cold
