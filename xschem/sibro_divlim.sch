@@ -58,7 +58,7 @@ C {lab_pin.sym} 900 30 0 0 {name=l_R2_M lab=ib}
 T {5 kohm} 860 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 260 0 0 {name=R3
 w=0.5e-6
-l=7.5e-6
+l=3.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -66,7 +66,7 @@ b=0
 m=1}
 C {lab_pin.sym} 120 230 0 0 {name=l_R3_P lab=vtest}
 C {lab_pin.sym} 120 290 0 0 {name=l_R3_M lab=ca}
-T {4 kohm, input level 0.3 V below vtest} 80 310 0 0 0.2 0.2 {}
+T {2.2 kohm, input level 0.18 V below vtest: the input pair keeps its Vce below 1.6 V when the sink current overshoots at power-up (4 kohm read 1.61 V at fast)} 80 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 260 0 0 {name=R4
 w=4e-6
 l=0.3e-6
