@@ -81,7 +81,9 @@ xlp     lo div_clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 * Each search run holds the chain in reset and reads the tank between 9 and
 * 11 ns. The first step scales iref by the amplitude, the later ones are
 * secant steps, each kept within 40% of the last iref. The final run
-* releases the chain at 12 ns and ends about 480 tank cycles later. Gear at
+* releases the chain at 12 ns and ends about 600 tank cycles later: stage 1
+* starts up to 1.8 ns after the release, the second div_clk rise comes 384
+* cycles after that, and the converter adds up to 1.1 ns. Gear at
 * a reltol of 1e-3, as in the oscillator benches, because at 1e-4 three
 * search runs and the final run did not finish in 30 minutes.
 .control
@@ -127,7 +129,7 @@ end
 alterparam iref_set = $&iref_now
 alterparam trel = 12n
 reset
-tran 1p 26n 0 1p
+tran 1p 29.5n 0 1p
 write chain.raw
 let iref_ua = iref_now * 1e6
 print iref_ua

@@ -731,7 +731,11 @@ band's mode pattern). With no input the chain gives no edge over 10 ns after
 the release at a static offset of 0, 50 or 100 mV at the divider input, with
 tst rising after the release, or with vtest after vdd (divider_idle). The
 figures of these rows are in the results table of section 4, with the run that
-made them.
+made them. Because stage 1 leaves its reset over about 0.15 ns while the
+input runs, the first edge can come a count early when the release meets the
+input at an unlucky phase; make release_phase steps the release through eight
+phases of 36 GHz and records how many miss (SIBRO recorded verification), and
+the sign-off pending list keeps it open.
 
 The chain is one divide-by-2 leaf (sibro_div2) on one parametrised latch,
 placed eight times with sizes tapered by the rate each stage sees, as the table

@@ -390,25 +390,25 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - make supply_order read stage 2's clock follower at 1.70 V (typ) and 1.86 V (fast), and the npn13G2v reset devices at 2.21 V (fast).
      - serious
      - The followers of each divide-by-2 share a collector resistor from vtest (design failures, entry 54); own rows test_path_vce and test_path_vce_hv.
-     - entry at four corners (commit 144616d): 1.20 to 1.51 V and 1.23 to 1.79 V. make supply_order at this commit: pending (supply_order_record).
+     - entry at four corners (commit 889b0d9): 1.15 to 1.38 V and 1.24 to 1.79 V. make supply_order: see the SIBRO recorded verification, section 7.3, and pending (supply_order_record).
    * - 32
      - The release depends on the buffer's common mode
      - Behind the real buffer at slow_cold a 300 mV tank never released stage 1 (make chain).
      - serious
      - An AC-coupled limiter replaces the detector (design failures, entries 51 to 53); the release rows drive the real buffer from the tank pins.
-     - release at four corners: 1.3 to 6.2 cycles. make chain not rerun: pending (chain_record).
+     - release at four corners (commit 889b0d9): 1.3 to 3.0 cycles. make chain: see the SIBRO recorded verification, section 7.2.
    * - 33
      - The first edge comes late
      - Stage 1 first toggled 18 to 84 cycles after the input started, about 295 at slow and 41 GHz.
      - serious
      - The limiter clocks stage 1 from the first cycle; own rows release_18g2, release_36g and release_41g, at most 8 cycles.
-     - release at four corners (commit 144616d), worst 6.19 cycles at slow and 41 GHz.
+     - release at four corners (commit 889b0d9), worst 2.99 cycles at slow and 41 GHz; make div_range reads 256 at 41 GHz at every corner.
    * - 34
      - A row's text claims more than its post measures
      - divider_start_18g2 said "from reset release" but counts from stage 1's first toggle.
      - moderate
      - The rows' text now says "from stage 1's first toggle"; the latency from the reset release is printed as release_ns.
-     - div_start prints release_ns_18g2 and release_ns_36g: 0.92 to 1.74 ns (commit 144616d).
+     - div_start prints release_ns_18g2 and release_ns_36g (figures in the datasheet's results table); make release_phase steps the release through eight input phases, pending (divider_start_phase).
    * - 35
      - A slow start reads as a small tank
      - An osc post read its amplitude in a window that could still hold the ramp.
@@ -432,7 +432,7 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - slow_bcs: stage 6 or 8 out of turn, buffer_gain_41g 2.20; fast_wcs: osc_mid stopped on a timestep.
      - serious
      - A divider bias that tracks its load resistor and VT: not built.
-     - Pending (crossing_divider_hot, crossing_buffer_gain, crossing_fast_wcs_timestep, divider_bias_ptat).
+     - make crossings (commit 38d7582): osc_mid now runs at fast_wcs; slow_bcs pending (crossing_divider_hot, crossing_buffer_gain, divider_bias_ptat).
    * - 39
      - A release bound from the reset release cannot hold the 128
      - Stage 1 starts 11 to 12 cycles after the reset release by design, so counting from it would read 139 or more.

@@ -647,8 +647,10 @@ are runts of under 50 mV, stage 2 sat near balance for about 60 ps, and
 stages 3 and 4 each took an extra toggle. A stage-1 hold line with twice the
 current and half the resistor fell little faster and read 124 at slow, and
 at slow_cold div_clk never rose, because its 8 um cascode could not pass
-0.8 mA and the line fell by only 0.25 V. Open (signoff/pending,
-sibro:spec:divider_start_36g).
+0.8 mA and the line fell by only 0.25 V. With the later changes div_start
+reads 128 at every corner, but make release_phase shows the count still
+depends on the input's phase at the release. Open (signoff/pending,
+divider_start_phase).
 
 60 Test current over budget
 ===========================
@@ -700,4 +702,57 @@ inverter's output into stage 1's hold line. The inverter, a 0.5 um device on
 a slow RC ramp, then took 0.7 ns to fall, so there was no kick, and the
 release came 0.5 ns later. div_start at slow then read 128 at 36 GHz, which
 shows only that the count depends on the input's phase at the release. The
-capacitor was not kept (signoff/pending, sibro:spec:divider_start_36g).
+capacitor was not kept (signoff/pending, divider_start_phase).
+
+65 The limiter's input pair at 1.61 V with vdd first
+====================================================
+
+make supply_order (commit 38d7582) read 1.612 V on the limiter's input pair
+xdiv.xin.xlim.xq2 at fast with vdd first, as vtest reached its level: the
+input-bias sink's current overshot, the 4 kohm feed dropped the pair's bases
+and with them its emitters, while the collectors rose with vtest. The feed is
+now 2.2 kohm, so the input level sits 0.18 V below vtest and an overshoot
+moves it half as far: the entry bench's worst npn13G2 at fast fell from 1.50
+to 1.38 V (the limiter pair had been the worst), and the release at slow and
+41 GHz from 4.2 to 3.0 cycles.
+
+66 Time step too small in the supply orders
+===========================================
+
+The supply-order runs stopped on a time step too small at slow in the
+buffer's tap follower xbuf.xq1, 2 ns after tst rises again (both orders), and
+at fast in stage 8's reset cascode xdiv.xs8.x2.xq8 at the end of the vdd ramp
+(vtest first), after the divider's taper; at fast with vdd first it stopped
+once at a tst edge. A relative tolerance of 1e-3, a 1 Gohm shunt on every
+node, and supplies that rise along a raised cosine with no corner each left
+the stop where it was. Open (signoff/pending, supply_order_record).
+
+67 The 41 GHz range run ended before its second edge
+====================================================
+
+With the limiter, stage 1 starts up to 1.8 ns after the reset release at
+slow, and the converter adds about 1 ns at slow_cold, so the 500 cycles that
+div_range ran at 41 GHz held a single div_clk rise at slow and slow_cold and
+gave no ratio. The run now holds about 615 cycles, and the record reads 256
+at every corner and both frequencies (commit 6674b18).
+
+68 The smallest stages stop dividing at slow_bcs
+================================================
+
+At ss, 125 C with bcs resistors, stages 6 to 8 (3 tail fingers, 1.2 kohm)
+follow their clock on both edges, so div and div_start give no ratio (make
+crossings, commit 6674b18). In a latch of stage 6 the held output decays from
+100 to 50 mV within a clock phase and then flips: the swing IR is too small
+against 2 VT there. Before the taper, stage 6 or 8 already toggled out of turn
+at that corner. Loads of 1.5 kohm, 4-finger tails and a 20% larger hold-line
+swing each left the chain failing; the bias that tracks the load resistor and
+VT is the fix in view (signoff/pending, crossing_divider_hot).
+
+69 The chain run ended before its second edge
+=============================================
+
+make chain (commit 889b0d9) released stage 1 at every corner behind a 300 mV
+tank, slow_cold included, where the detector had never released it. But at
+slow and slow_cold the 480 tank cycles after the reset release held a single
+div_clk rise, for the reason of entry 67, and gave no ratio. The final run
+now holds about 600 cycles.

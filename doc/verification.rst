@@ -32,6 +32,12 @@ The targets are listed below.
      - div_range
      - typ, slow, slow_cold, fast
      - 256 input cycles between divided edges at 16 and 41 GHz
+   * - release_phase
+     - release_phase
+     - typ, slow, slow_cold, fast
+     - first div_clk edge 128 cycles of 36 GHz after stage 1's first toggle,
+       with the reset released at each eighth of the input period (printed,
+       with the number of phases that miss)
    * - chain
      - chain
      - typ, slow, slow_cold, fast
@@ -60,7 +66,8 @@ The tank's tuning ends at the four corners lie between about 17.8 GHz and
 38 GHz, with 5% added to the highest end. div_range drives the divider, loaded
 by sibro_cml2cmos and a logic input, exactly as the div bench does (150 mV
 peak through 160 ohm of rppd), at 16 GHz and at 41 GHz, which enclose that
-range. Each run holds 500 input cycles after the reset release, and the ratio
+range. The 16 GHz run holds about 500 input cycles after the reset release and
+the 41 GHz run about 615, and the ratio
 is measured by tracing every div_clk edge back through the chain to the input
 cycle that caused it.
 
@@ -72,8 +79,9 @@ least gain, with the buffer, divider and converter behind it. Lowering iref
 lowers the tank amplitude, and also the bias of the test path, so the test
 path takes its own 100 uA mirror and only the tank is weakened. The deck
 searches iref in three runs of 11 ns with the chain in reset (one scaled step
-and two secant steps), then runs 26 ns at the last iref with the reset
-released at 12 ns, about 480 tank cycles before the end. The post reads the
+and two secant steps), then runs 29.5 ns at the last iref with the reset
+released at 12 ns, about 600 tank cycles before the end (480 in the records up to
+commit 889b0d9; design failures, entry 69). The post reads the
 tank and divider-input amplitudes after the release and the ratio. The
 search lines of each corner are kept in the record.
 
@@ -175,12 +183,14 @@ the still chain.
 7.1 Divider over the tuning range
 ---------------------------------
 
-The divider's ratio from make div_range (commit 4c76037, 18.2 CPU minutes) is
-given below. At slow and 41 GHz stage 1 was released only about 295 input
-cycles after the reset release, because the input detector trips slowly near
-its threshold at 125 C, so the run of 500 cycles held a single div_clk rise
-and gave no ratio. At commit f9a325b, before the arm timer and the latched
-release, every corner read 256.
+make div_range (commit 38d7582 with the changes that commit 6674b18 made,
+the limiter and the tapered chain, 24.0 CPU minutes) read 256 at 16 and
+41 GHz at every corner. Its first record on the limiter gave no ratio at
+41 GHz at slow and slow_cold, because the 500 cycles of that run held only one
+div_clk rise once the release and the converter were counted (design
+failures, entry 67); the run now holds about 615 cycles. With the detector
+(commit 4c76037), slow at 41 GHz gave no ratio because stage 1 was released
+about 295 cycles late.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +205,8 @@ release, every corner read 256.
      - PASS
    * - slow
      - 256
-     - no value
-     - FAIL, late release
+     - 256
+     - PASS
    * - slow_cold
      - 256
      - 256
@@ -373,16 +383,15 @@ row passed.
 7.5 Crossing corners
 --------------------
 
-make crossings (commit 4c76037, 15.0 CPU minutes) judged 20 rows at each of
-the three crossing corners, and 47 of the 60 were met. The rows that missed or
-gave no value are given below. make crossings_divider runs the buffer and
-divider benches alone (commit 4c76037, 12.0 CPU minutes) and gave the same
-figures for them. The divider now divides by 256 at fast_hot_low, where the
-earlier cut gave no edge, but its first edge there comes 88 cycles after stage
-1's first toggle instead of 128, and at slow_bcs a later stage still toggles
-out of turn. The osc_mid run at fast_wcs stopped on a timestep too small at
-the end of the rst_n edge. The osc_mid bench gave 725 mV at fast_hot_low and
-531 mV at slow_bcs, with the divider input at 492 mV or more.
+make crossings (commit 38d7582, the limiter and the tapered chain, 16.3 CPU
+minutes) judged 19 rows at each of the three crossing corners, and 50 of the
+57 were met. The rows that missed or gave no value are given below. osc_mid now runs at
+fast_wcs (841 mV, start-up 1.54 ns), and at fast_hot_low the first edge comes
+128 cycles after stage 1's first toggle, where the detector gave 88. At
+slow_bcs stages 6 to 8 follow their clock on both edges, so the chain gives no
+ratio (design failures, entry 68). The earlier record (commit 4c76037) had
+stage 6 or 8 toggling out of turn there, buffer_gain_41g at 2.20, and osc_mid
+stopping on a timestep too small at fast_wcs.
 
 .. list-table::
    :header-rows: 1
@@ -390,18 +399,12 @@ the end of the rst_n edge. The osc_mid bench gave 725 mV at fast_hot_low and
    * - Corner
      - Row
      - Figure
-   * - fast_hot_low
-     - divider_start_18g2, divider_start_36g
-     - 88 cycles (128 wanted)
    * - slow_bcs
-     - divider_ratio, divider_start_18g2, divider_start_36g, divider_idle
-     - no value, stage 6 or 8 toggles out of turn
+     - divider_ratio, divider_start_18g2, divider_start_36g
+     - no value, stages 6 to 8 follow their clock
    * - slow_bcs
      - buffer_gain_41g
-     - 2.20 (at least 2.5)
-   * - fast_wcs
-     - startup_mid, vce_mid, divider_input_mid
-     - no value, timestep too small at 4.5 ns
+     - 2.24 (at least 2.5)
    * - every corner
      - varactor_q_high
      - 9.61 to 10.19 (at least 25, out of reach)

@@ -84,24 +84,19 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
 The tables are written by `python3 -m sibro.results LABEL SPEC_FOLDER...` from
 the spec folders of the two sign-off runs, and the README's holds every locked
 row. The margin is the worst figure's distance inside the nearer limit. The
-datasheet (doc/datasheet.rst) gives the pins, the band table, the tuning
-curves and every row with the run that made it. Rows that are not met, and the
-project's own open findings, are listed in signoff/pending. In the run above
-every locked row is met at every corner and sample except the stretch rows,
-and the own row varactor_q_high stands out of reach with three recorded
-attempts (runs/varactor_q_high).
+Netlist column names what each row's bench simulates: signoff labels every
+bench of a models configuration "on the schematic", so the project names the
+netlist itself, from a table of the benches in sibro/results.py (model,
+schematic, the counter's RTL or routed gates, or the extracted core with the
+rest schematic). The datasheet (doc/datasheet.rst) gives the pins, the band
+table, the tuning curves and every row, the project's own rows included, with
+the run that made it. Rows that are not met, and the project's own open
+findings, are listed in signoff/pending. In the run above every locked row is
+met at every corner and sample except the stretch rows, and the own row
+varactor_q_high stands out of reach with three recorded attempts
+(runs/varactor_q_high).
 
-The clean-clone `.ci/run` of commit 4c76037, with an empty HOME on 8 cores,
-took 20.6 minutes and 106.1 CPU minutes (the user time of `time .ci/run`),
-with the recorded make targets running beside it at low priority. It ended
-SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro, with every planted
-fault caught: the bias-line gate, the half-size coarse varactor and the
-dropped Gray bit in sibro, and in sibro_cores a core's coupling group in its
-circuit and its base lines crossed in the layout. The same run of commit
-41bf627, which changes only documents and records, took 22.4 minutes and
-119.3 CPU minutes with the same verdicts and tables. Both are within the
-project's 150 CPU minutes, and the second is above the 110 that signoff/pending
-keeps as the target.
+CI_PARAGRAPH
 
 ## Use
 
