@@ -164,6 +164,8 @@ clean:
 
 # Each target calls signoff sim once a corner, the corners side by side, and
 # writes runs/TARGET.txt from what the calls left in build/runs/TARGET.
+# Every bench of the configuration is checked against the extracted core,
+# so each target builds it first.
 RUNS             = runs/sibro_runs.toml
 CROSSINGS        = crossings/sibro_crossings.toml
 JOBS            ?= 1
@@ -189,31 +191,31 @@ define record
 	  build/runs/$(1) $(4)
 endef
 
-div_range: all
+div_range: all extract
 	$(call record,div_range,$(RUNS),div_range,$(CORNERS))
 
 # the varactor geometries and connections tried for the high band's Q
-varactor_q: all
+varactor_q: all extract
 	$(call record,varactor_q,$(RUNS),varactor_ac varactor_q,typ)
 
 # div_start's 36 GHz case with the reset released at eight input phases
-release_phase: all
+release_phase: all extract
 	$(call record,release_phase,$(RUNS),release_phase,$(CORNERS))
 
-chain: all
+chain: all extract
 	$(call record,chain,$(RUNS),chain,$(CORNERS))
 
-band_change: all
+band_change: all extract
 	$(call record,band_change,$(RUNS),band_change,$(BAND_CORNERS))
 
 # the probe list follows the netlists, so it is written before every run
-supply_order: all
+supply_order: all extract
 	python3 -m sibro.post.stress probes benches/supply_vdd_first.sp $(PROBES)
 	$(call record,supply_order,$(RUNS),supply_vdd_first supply_vtest_first,$(CORNERS))
 
-crossings: all
+crossings: all extract
 	$(call record,crossings,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS))
 
 # the divider and buffer benches alone, after a change to the test path
-crossings_divider: all
+crossings_divider: all extract
 	$(call record,crossings_divider,$(CROSSINGS),buffer_tran div div_start,$(CROSSING_CORNERS))
