@@ -57,12 +57,16 @@ xout_rst   rst  rst_in  vdd 0 sg13g2_buf_2
 * each port swings half the tank amplitude about vdd, through 100 ohm, from
 * tank_at on. The amplitude is the corner's largest tank, as in the entry
 * bench: 0.87 V at fast, 0.70 V at typ, 0.60 V at slow and 0.53 V at
-* slow_cold (osc runs of the three bands).
+* slow_cold (osc runs of the three bands). The swing opens over 100 ps on
+* the envelope env, a source with breakpoints: a swing switched on by a step
+* of time had a kink that ngspice could not pass (timestep too small at
+* tank_at, vtest first, at slow and fast).
 .func tank() {vdd > 1.3 ? 0.87 : (vdd > 1.17 ? 0.70 : (temper > 50 ? 0.60 : 0.53))}
-bp1    t1 vdd v = {tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
-bp2    t2 vdd v = {tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
-bp3    t3 vdd v = {-tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
-bp4    t4 vdd v = {-tank() / 2 * sin(2 * pi * fin * (time - tank_at)) * u(time - tank_at)}
+venv   env 0 pwl(0 0 {tank_at} 0 {tank_at + 100p} 1)
+bp1    t1 vdd v = {tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
+bp2    t2 vdd v = {tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
+bp3    t3 vdd v = {-tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
+bp4    t4 vdd v = {-tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
 xrp1   t1 p1 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 xrp2   t2 p2 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 xrp3   t3 p3 0 rppd w=2e-6 l=0.5e-6 m=1 b=0

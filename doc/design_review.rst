@@ -390,7 +390,7 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - make supply_order read stage 2's clock follower at 1.70 V (typ) and 1.86 V (fast), and the npn13G2v reset devices at 2.21 V (fast).
      - serious
      - The followers of each divide-by-2 share a collector resistor from vtest (design failures, entry 54); own rows test_path_vce and test_path_vce_hv.
-     - entry at four corners (commit 889b0d9): 1.15 to 1.38 V and 1.24 to 1.79 V. make supply_order: see the SIBRO recorded verification, section 7.3, and pending (supply_order_record).
+     - entry at four corners (commit 889b0d9): 1.15 to 1.38 V and 1.24 to 1.79 V. make supply_order (commit 27ad4be with its bench changes, each corner's largest tank): 1.19 to 1.56 V and 1.23 to 1.80 V at four corners, both orders (SIBRO recorded verification, section 7.3).
    * - 32
      - The release depends on the buffer's common mode
      - Behind the real buffer at slow_cold a 300 mV tank never released stage 1 (make chain).

@@ -725,7 +725,7 @@ at fast in stage 8's reset cascode xdiv.xs8.x2.xq8 at the end of the vdd ramp
 (vtest first), after the divider's taper; at fast with vdd first it stopped
 once at a tst edge. A relative tolerance of 1e-3, a 1 Gohm shunt on every
 node, and supplies that rise along a raised cosine with no corner each left
-the stop where it was. Open (signoff/pending, supply_order_record).
+the stop where it was. Closed by entry 70.
 
 67 The 41 GHz range run ended before its second edge
 ====================================================
@@ -756,3 +756,21 @@ tank, slow_cold included, where the detector had never released it. But at
 slow and slow_cold the 480 tank cycles after the reset release held a single
 div_clk rise, for the reason of entry 67, and gave no ratio. The final run
 now holds about 600 cycles.
+
+70 The supply-order runs stopped where the port swing began
+===========================================================
+
+make supply_order (commit 0392a69) gave no value for vtest first at slow and
+fast: ngspice stopped on a timestep too small 10 fs before tank_at, where the
+bench's port sources switched their sine on with a unit step of time. The
+sine starts at zero, but its slope jumps there, and a kink with no breakpoint
+defeated the step control of the Gear integration. The swing now opens over
+100 ps on a piecewise-linear envelope, whose corners are breakpoints, and
+both runs finish (slow: 1.435 V on the npn13G2, 1.233 V on the npn13G2v;
+fast: 1.556 V and 1.796 V). A larger Newton iteration limit (itl4 = 100) had
+left both stops where they were. The vdd-first runs at slow and fast stopped
+inside a tst edge (entry 66), where the Gear steps had grown to a few ps
+between port swings; trapezoidal steps passed fast but stopped earlier at
+slow, and a step held at most 5 ps passed both. Both decks now hold the step
+at 5 ps, and make supply_order (commit 27ad4be with these bench changes)
+recorded 36 of 36 checks at four corners, at 132.8 CPU minutes.

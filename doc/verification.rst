@@ -169,16 +169,17 @@ corners, for a change to the test path, and writes runs/crossings_divider.txt.
 7 Results
 =========
 
-Every figure below is from the schematic netlists, in the record that its
-target wrote at the commit and on the date that the record's first line
-names. A row that gave no value failed. The records of div_range, chain,
-supply_order and crossings were all made before the divider's input detector
-was replaced by the limiter (design failures, entries 51 to 53), and none has
-been rerun since; signoff/pending lists each. The CI benches release, entry
-and divider_idle cover the same ground on the current circuit at the four
-corners: the release from a 300 mV tank through the real buffer, the
-transistors' Vce on entering test mode with each corner's largest tank, and
-the still chain.
+Every figure below is from the schematic netlists of the test path (with the
+extracted core where a bench places the cores), in the record that its target
+wrote at the commit and on the date that the record's first line names. A
+row that gave no value failed. All records below were made on the limiter
+and the tapered chain (design failures, entries 51 to 70): div_range at
+commit 6674b18, crossings at 38d7582, release_phase at 889b0d9, chain at
+0392a69 and supply_order at the commit that its first line names. The CI
+benches release, entry and divider_idle cover the same ground on every
+commit at the four corners: the release from a 300 mV tank through the real
+buffer, the transistors' Vce on entering test mode with each corner's
+largest tank, and the still chain.
 
 7.1 Divider over the tuning range
 ---------------------------------
@@ -219,13 +220,14 @@ about 295 cycles late.
 7.2 Chain behind a 300 mV tank
 ------------------------------
 
-make chain (commit 4c76037, 106.0 CPU minutes, the four corners side by side)
-searched iref in four steps at a reltol of 1e-3 and ran the chain behind the
-tank that the search reached. At slow the search ended at 286.9 mV, just
-outside its 290 to 310 mV window, and the chain divided by 256. At slow_cold
-stage 1 was never released in the 14 ns after the reset release, with 361 mV
-at the divider, so that corner gave no ratio. The cause is not yet known, and
-signoff/pending lists it.
+make chain (runs/chain.txt, at commit 0392a69 with local changes only to the
+Makefile and the supply-order bench, committed as 27ad4be: the limiter, the
+tapered chain and the 29.5 ns final run; 110.7 CPU minutes, the four corners
+side by side) searched iref in four steps at a reltol of 1e-3 and ran
+the chain behind the tank that the search reached. Every corner divided by
+256, slow_cold included, where the detector of commit 4c76037 had never
+released stage 1. The netlist is the extracted core with the test path as
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -237,41 +239,46 @@ signoff/pending lists it.
      - Ratio
      - Result
    * - typ
-     - 45.8 uA
+     - 43.9 uA
      - 299.1 mV
-     - 525.7 mV
+     - 458.3 mV
      - 256
      - PASS
    * - slow
-     - 66.1 uA
-     - 286.9 mV
-     - 369.7 mV
+     - 65.0 uA
+     - 296.5 mV
+     - 358.0 mV
      - 256
-     - FAIL, tank below 290 mV
+     - PASS
    * - slow_cold
-     - 59.9 uA
-     - 306.4 mV
-     - 361.0 mV
-     - no value
-     - FAIL, stage 1 never released
+     - 58.5 uA
+     - 307.3 mV
+     - 414.2 mV
+     - 256
+     - PASS
    * - fast
-     - 31.6 uA
-     - 299.8 mV
-     - 615.7 mV
+     - 30.5 uA
+     - 299.6 mV
+     - 491.9 mV
      - 256
      - PASS
 
 7.3 Supply order
 ----------------
 
-The largest stresses and the div_clk figures from make supply_order (commit
-86a4d8e, 46.6 CPU minutes) are given below. div_clk without vtest stayed below
-0.05% of vdd at every corner, and it gave no edge while the chain was idle or
-vtest was absent in the orders that ran. The hold-line npn13G2 now see only
-their Vbe, and the largest npn13G2 Vce is that of stage 2's clock follower
-(xdiv.xs2.xq2). At fast the npn13G2v reset devices of stage 1 reach 2.21 V.
-The vtest-first run at slow stopped at 1.011 us on a timestep too small. The
-earlier record (commit fc6e07f) read 2.33 to 2.86 V on the hold followers.
+make supply_order (runs/supply_order.txt, commit 27ad4be with the bench
+changes of design failures entry 70, 132.8 CPU minutes, the four corners side
+by side with two benches each) passed its 36 checks. The ports swing at each
+corner's largest tank amplitude (0.70 V at typ, 0.60 V at slow, 0.53 V at
+slow_cold and 0.87 V at fast), through 100 ohm, and the test path is
+schematic with the real bias block. div_clk without vtest stayed below 0.05%
+of vdd at every corner, and it gave no edge while the chain was idle or vtest
+was absent. The largest npn13G2 Vce is in the buffer, on its pair xbuf.xq5
+or its tail source xbuf.xq11, in every order at every corner but one: at
+fast with vdd first it is stage 2's clock follower xdiv.xs2.xq2 at 1.479 V; the records of
+commit 86a4d8e read 1.70 V (typ) and 1.86 V (fast) there, before the
+followers' shared collector resistors. The largest npn13G2v Vce is the reset
+switch xdiv.xin.xctl.xq1, 1.796 V at fast against 2.21 V before.
 
 .. list-table::
    :header-rows: 1
@@ -285,60 +292,60 @@ earlier record (commit fc6e07f) read 2.33 to 2.86 V on the hold followers.
      - Result
    * - typ
      - vdd first
-     - 1.396 V
-     - 1.695 V
-     - 1.930 V
+     - 1.280 V
+     - 1.327 V
+     - 1.579 V
      - 0
-     - FAIL, Vce
+     - PASS
    * - typ
      - vtest first
+     - 1.280 V
+     - 1.444 V
+     - 1.577 V
+     - 0
+     - PASS
+   * - slow
+     - vdd first
+     - 1.215 V
+     - 1.191 V
+     - 1.233 V
+     - 0
+     - PASS
+   * - slow
+     - vtest first
+     - 1.215 V
+     - 1.435 V
+     - 1.233 V
+     - 0
+     - PASS
+   * - slow_cold
+     - vdd first
+     - 1.256 V
+     - 1.411 V
      - 1.410 V
-     - 1.697 V
-     - 1.926 V
-     - 0
-     - FAIL, Vce
-   * - slow
-     - vdd first
-     - 1.285 V
-     - 1.380 V
-     - 1.721 V
-     - 0
-     - PASS
-   * - slow
-     - vtest first
-     - -
-     - -
-     - -
-     - -
-     - no value, timestep too small
-   * - slow_cold
-     - vdd first
-     - 1.318 V
-     - 1.460 V
-     - 1.913 V
      - 0
      - PASS
    * - slow_cold
      - vtest first
-     - 1.353 V
-     - 1.458 V
-     - 1.912 V
+     - 1.255 V
+     - 1.391 V
+     - 1.400 V
      - 0
      - PASS
    * - fast
      - vdd first
-     - 1.492 V
-     - 1.858 V
-     - 2.208 V
+     - 1.405 V
+     - 1.479 V
+     - 1.796 V
      - 0
-     - FAIL, Vce
+     - PASS
    * - fast
      - vtest first
-     - 1.510 V
-     - 1.861 V
-     - 2.201 V
+     - 1.405 V
+     - 1.556 V
+     - 1.796 V
      - 0
-     - FAIL, Vce
+     - PASS
 
 7.4 Band change
 ---------------
