@@ -209,7 +209,7 @@ sign-off pending list says which corner and why.
 
 .. results-begin
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 4c76037, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit dfa7010, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -220,378 +220,483 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - typ
      - Worst (where)
      - Margin
+     - Netlist
      - Status
    * - low_band_bottom
      - at most 18.2 GHz
-     - 17.93
-     - 18.022 (fast)
-     - 0.178
-     - met on the schematic
+     - 17.92
+     - 18.016 (fast)
+     - 0.184
+     - extracted core, rest schematic
+     - met
    * - low_band_top
      - at least 18.8 GHz
-     - 19.3
-     - 18.988 (slow)
-     - 0.188
-     - met on the schematic
+     - 19.29
+     - 18.974 (slow)
+     - 0.174
+     - extracted core, rest schematic
+     - met
    * - mid_band_bottom
      - at most 23.5 GHz
-     - 23.17
-     - 23.352 (fast)
-     - 0.148
-     - met on the schematic
+     - 23.15
+     - 23.342 (fast)
+     - 0.158
+     - extracted core, rest schematic
+     - met
    * - mid_band_top
      - at least 24.3 GHz
-     - 24.9
-     - 24.454 (slow)
-     - 0.154
-     - met on the schematic
+     - 24.89
+     - 24.433 (slow)
+     - 0.133
+     - extracted core, rest schematic
+     - met
    * - high_band_bottom
      - at most 34.3 GHz
-     - 33.69
-     - 33.99 (fast)
-     - 0.31
-     - met on the schematic
+     - 33.67
+     - 33.98 (fast)
+     - 0.32
+     - extracted core, rest schematic
+     - met
    * - high_band_top
      - at least 35.2 GHz
-     - 36.16
-     - 35.512 (slow)
-     - 0.312
-     - met on the schematic
+     - 36.14
+     - 35.475 (slow)
+     - 0.275
+     - extracted core, rest schematic
+     - met
    * - mid_band_bottom_stretch
      - at most 23 GHz
-     - 23.17
-     - 23.352 (fast)
-     - -0.352
-     - missed on the schematic (stretch)
+     - 23.15
+     - 23.342 (fast)
+     - -0.342
+     - extracted core, rest schematic
+     - missed (stretch)
    * - mid_band_top_stretch
      - at least 24.5 GHz
-     - 24.9
-     - 24.454 (slow)
-     - -0.046
-     - missed on the schematic (stretch)
+     - 24.89
+     - 24.433 (slow)
+     - -0.067
+     - extracted core, rest schematic
+     - missed (stretch)
    * - startup_low
      - at least 300 mV
-     - 671.5
-     - 507.83 (slow_cold)
-     - 207.8
-     - met on the schematic
+     - 668.3
+     - 509.25 (slow_cold)
+     - 209.2
+     - extracted core, rest schematic
+     - met
    * - startup_mid
      - at least 300 mV
-     - 682.6
-     - 518.19 (slow_cold)
-     - 218.2
-     - met on the schematic
+     - 688.1
+     - 525.08 (slow_cold)
+     - 225.1
+     - extracted core, rest schematic
+     - met
    * - startup_high
      - at least 300 mV
-     - 691.8
-     - 498.86 (slow)
-     - 198.9
-     - met on the schematic
+     - 699.7
+     - 508.48 (slow)
+     - 208.5
+     - extracted core, rest schematic
+     - met
    * - startup_mid_mismatch
      - at least 300 mV
-     - 682.6
-     - 664.5 (typ sample 6)
-     - 364.5
-     - met on the schematic
+     - 688.1
+     - 669.64 (typ sample 6)
+     - 369.6
+     - extracted core, rest schematic
+     - met
    * - vce_low
      - at most 1.6 V
      - 1.038
-     - 1.104 (fast)
-     - 0.496
-     - met on the schematic
+     - 1.1008 (fast)
+     - 0.4992
+     - extracted core, rest schematic
+     - met
    * - vce_mid
      - at most 1.6 V
-     - 1.08
-     - 1.145 (fast)
-     - 0.455
-     - met on the schematic
+     - 1.083
+     - 1.1451 (fast)
+     - 0.4549
+     - extracted core, rest schematic
+     - met
    * - vce_high
      - at most 1.6 V
-     - 1.152
-     - 1.2277 (fast)
-     - 0.3723
-     - met on the schematic
+     - 1.157
+     - 1.2325 (fast)
+     - 0.3675
+     - extracted core, rest schematic
+     - met
    * - core_current
      - at most 10 mA
-     - 8.048
-     - 8.048 (typ)
-     - 1.952
-     - met on the schematic
+     - 8.047
+     - 8.0466 (typ)
+     - 1.953
+     - extracted core, rest schematic
+     - met
    * - divider_ratio
      - at least 256, at most 256 cycles
      - 256
      - 256 (typ)
      - 0
-     - met on the schematic
+     - schematic
+     - met
    * - divider_ratio_mismatch
      - at least 256, at most 256 cycles
      - 256
      - 256 (typ sample 1)
      - 0
-     - met on the schematic
+     - schematic
+     - met
    * - phase_noise
      - at most -92 dBc/Hz
-     - -98.28
-     - -97.186 (slow)
-     - 5.186
+     - -98.02
+     - -96.953 (slow)
+     - 4.953
+     - model
      - met
    * - phase_noise_stretch
      - at most -98 dBc/Hz
-     - -98.28
-     - -98.281 (typ)
-     - 0.281
+     - -98.02
+     - -98.023 (typ)
+     - 0.023
+     - model
      - met (stretch)
    * - model_agreement
      - at most 2 %
-     - 0.01323
-     - 0.072693 (slow)
-     - 1.927
+     - 0.03521
+     - 0.090731 (slow)
+     - 1.909
+     - model
      - met
    * - function_typ
      - at least 1, at most 1 edges
      - 1
      - 1 (typ)
      - 0
-     - met on the schematic
+     - extracted core, rest schematic, counter RTL
+     - met
    * - function
      - at least 1, at most 1 edges
      - 1
      - 1 (typ)
      - 0
-     - met on the schematic
+     - extracted core, rest schematic, counter RTL
+     - met
    * - counter_low
      - at most 1 counts
-     - 0.4703
-     - 0.4703 (typ)
-     - 0.5297
+     - 0.459
+     - 0.459 (typ)
+     - 0.541
+     - counter RTL
      - met
    * - counter_mid
      - at most 1 counts
-     - 0.4589
-     - 0.4589 (typ)
-     - 0.5411
+     - 0.6092
+     - 0.6092 (typ)
+     - 0.3908
+     - counter RTL
      - met
    * - counter_high
      - at most 1 counts
-     - 0.7341
-     - 0.7341 (typ)
-     - 0.2659
+     - 0.7226
+     - 0.7226 (typ)
+     - 0.2774
+     - counter RTL
      - met
    * - logic_bench
      - at most 0 failures
      - 0
      - 0 (typ)
      - 0
+     - counter RTL
      - met
    * - logic_reset
      - at most 0 outputs
      - 0
      - 0 (typ)
      - 0
+     - counter RTL
      - met
    * - flow_route
      - at most 0 violations
      - 0
      - 0 (typ)
      - 0
+     - routed counter
      - met
    * - flow_derate
      - at least 5 %
      - 5
      - 5 (typ)
      - 0
+     - routed counter
      - met
    * - flow_setup_slow
      - at least 0 ns
      - 2.795
      - 2.7954 (typ)
      - 2.795
+     - routed counter
      - met
    * - flow_hold_slow
      - at least 0 ns
      - 0.2539
      - 0.2539 (typ)
      - 0.2539
+     - routed counter
      - met
    * - flow_setup_fast
      - at least 0 ns
      - 4.814
      - 4.814 (typ)
      - 4.814
+     - routed counter
      - met
    * - flow_hold_fast
      - at least 0 ns
      - 0.1058
      - 0.1058 (typ)
      - 0.1058
+     - routed counter
      - met
    * - cores_startup_mid
      - at least 300 mV
-     - 690.6
-     - 545.25 (slow_cold)
-     - 245.2
+     - 690.9
+     - 542.27 (slow_cold)
+     - 242.3
+     - extracted core
      - met
    * - coil_l_low
      - at least 310.56, at most 316.84 pH
      - 313.7
      - 313.74 (typ)
      - 3.1
+     - coil model
      - met
    * - coil_l_mid
      - at least 184.83, at most 188.57 pH
      - 186.7
      - 186.72 (typ)
      - 1.85
+     - coil model
      - met
    * - coil_l_high
      - at least 85.54, at most 87.26 pH
      - 86.36
      - 86.358 (typ)
      - 0.818
+     - coil model
      - met
    * - coil_q_low
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
      - 0.6
+     - coil model
      - met
    * - coil_q_mid
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
      - 0.6
+     - coil model
      - met
    * - coil_q_high
      - at least 11.4, at most 12.6
      - 12
      - 12 (typ)
      - 0.6
+     - coil model
      - met
    * - varactor_q_high
      - at least 25
      - 9.972
      - 9.6221 (fast)
      - -15.38
-     - missed on the schematic
+     - schematic
+     - missed
    * - varactor_layout_q
      - at least 0.9, at most 1.2
      - 1.107
      - 1.1098 (slow)
      - 0.0902
+     - extracted core against schematic
      - met
    * - bias_line_drop
      - at most 30 mV
      - 0.9816
-     - 3.7125 (slow)
+     - 3.7122 (slow)
      - 26.29
-     - met on the schematic
+     - extracted core, rest schematic
+     - met
    * - bias_tail_low
      - at least 0.15 V
      - 0.3635
-     - 0.25015 (slow_cold)
-     - 0.1001
-     - met on the schematic
+     - 0.25016 (slow_cold)
+     - 0.1002
+     - extracted core, rest schematic
+     - met
    * - bias_tail_mid
      - at least 0.15 V
      - 0.3508
-     - 0.24029 (slow_cold)
-     - 0.09029
-     - met on the schematic
+     - 0.2403 (slow_cold)
+     - 0.0903
+     - extracted core, rest schematic
+     - met
    * - bias_tail_high
      - at least 0.15 V
      - 0.3208
      - 0.217 (slow_cold)
      - 0.067
-     - met on the schematic
+     - extracted core, rest schematic
+     - met
    * - divider_input_low
      - at least 150 mV
-     - 686.1
-     - 463.36 (slow_cold)
-     - 313.4
-     - met on the schematic
+     - 597.4
+     - 528.18 (slow)
+     - 378.2
+     - extracted core, rest schematic
+     - met
    * - divider_input_mid
      - at least 150 mV
-     - 661.1
-     - 441.32 (slow_cold)
-     - 291.3
-     - met on the schematic
+     - 583.1
+     - 505.41 (slow)
+     - 355.4
+     - extracted core, rest schematic
+     - met
    * - divider_input_high
      - at least 150 mV
-     - 581.1
-     - 373.46 (slow_cold)
-     - 223.5
-     - met on the schematic
+     - 552.1
+     - 439.57 (slow)
+     - 289.6
+     - extracted core, rest schematic
+     - met
    * - buffer_gain_16g
      - at least 2.5
-     - 8.978
-     - 5.9386 (slow)
-     - 3.439
-     - met on the schematic
+     - 6.572
+     - 4.7266 (slow)
+     - 2.227
+     - schematic
+     - met
    * - buffer_gain_41g
      - at least 2.5
-     - 5.505
-     - 2.6276 (slow)
-     - 0.1276
-     - met on the schematic
+     - 4.578
+     - 2.6236 (slow)
+     - 0.1236
+     - schematic
+     - met
    * - divider_start_18g2
      - at least 128, at most 128 cycles
      - 128
      - 128 (typ)
      - 0
-     - met on the schematic
+     - schematic
+     - met
    * - divider_start_36g
      - at least 128, at most 128 cycles
      - 128
      - 128 (typ)
      - 0
-     - met on the schematic
+     - schematic
+     - met
    * - divider_idle
      - at most 0 edges
      - 0
      - 0 (typ)
      - 0
-     - met on the schematic
+     - schematic
+     - met
+   * - divider_idle_mismatch
+     - at most 0 edges
+     - 0
+     - 0 (slow sample 1)
+     - 0
+     - schematic
+     - met
+   * - release_18g2
+     - at most 8 cycles
+     - 1.427
+     - 1.5898 (slow)
+     - 6.41
+     - schematic
+     - met
+   * - release_36g
+     - at most 8 cycles
+     - 1.802
+     - 2.0949 (slow)
+     - 5.905
+     - schematic
+     - met
+   * - release_41g
+     - at most 8 cycles
+     - 1.876
+     - 2.9913 (slow)
+     - 5.009
+     - schematic
+     - met
+   * - test_path_vce
+     - at most 1.6 V
+     - 1.299
+     - 1.3806 (fast)
+     - 0.2194
+     - schematic
+     - met
+   * - test_path_vce_hv
+     - at most 2.2 V
+     - 1.577
+     - 1.7909 (fast)
+     - 0.4091
+     - schematic
+     - met
    * - test_current
      - at most 30 mA
-     - 23.57
-     - 28.992 (fast)
-     - 1.008
-     - met on the schematic
+     - 23.82
+     - 29.369 (fast)
+     - 0.631
+     - extracted core, rest schematic, counter RTL
+     - met
    * - model_low_bottom
      - at most 18.2 GHz
-     - 17.94
-     - 18.011 (fast)
-     - 0.189
+     - 17.93
+     - 18.006 (fast)
+     - 0.194
+     - model
      - met
    * - model_low_top
      - at least 18.8 GHz
-     - 19.28
-     - 19.003 (slow)
-     - 0.203
+     - 19.27
+     - 18.991 (slow)
+     - 0.191
+     - model
      - met
    * - model_mid_bottom
      - at most 23.5 GHz
-     - 23.19
-     - 23.327 (fast)
-     - 0.173
+     - 23.18
+     - 23.318 (fast)
+     - 0.182
+     - model
      - met
    * - model_mid_top
      - at least 24.3 GHz
-     - 24.92
-     - 24.504 (slow)
-     - 0.204
+     - 24.9
+     - 24.485 (slow)
+     - 0.185
+     - model
      - met
    * - model_high_bottom
      - at most 34.3 GHz
-     - 33.73
-     - 33.937 (fast)
-     - 0.363
+     - 33.71
+     - 33.922 (fast)
+     - 0.378
+     - model
      - met
    * - model_high_top
      - at least 35.2 GHz
-     - 36.18
-     - 35.592 (slow)
-     - 0.392
+     - 36.16
+     - 35.558 (slow)
+     - 0.358
+     - model
      - met
 
 .. results-end
@@ -742,7 +847,10 @@ placed eight times with sizes tapered by the rate each stage sees, as the table
 below gives; a finger carries about 40 uA at typ, and each load grows as its
 tail shrinks, so stages 2 to 8 each swing about 150 mV a side. Each stage's clock followers share a collector resistor from
 vtest, which keeps their Vce at or below 1.6 V on entering test mode (row
-test_path_vce).
+test_path_vce). With either supply first by 1 us and tst toggled, make
+supply_order (commit 27ad4be with its bench changes, each corner's largest
+tank, schematic test path) read at most 1.556 V on an npn13G2 and 1.796 V on
+an npn13G2v of the test path at four corners.
 
 .. list-table::
    :header-rows: 1

@@ -396,7 +396,7 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - Behind the real buffer at slow_cold a 300 mV tank never released stage 1 (make chain).
      - serious
      - An AC-coupled limiter replaces the detector (design failures, entries 51 to 53); the release rows drive the real buffer from the tank pins.
-     - release at four corners (commit 889b0d9): 1.3 to 3.0 cycles. make chain: see the SIBRO recorded verification, section 7.2.
+     - release at four corners (commit 889b0d9): 1.3 to 3.0 cycles. make chain (commit 0392a69): 256 at four corners behind a 297 to 307 mV tank, slow_cold included (SIBRO recorded verification, section 7.2).
    * - 33
      - The first edge comes late
      - Stage 1 first toggled 18 to 84 cycles after the input started, about 295 at slow and 41 GHz.
@@ -450,7 +450,7 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - About 172 CPU minutes by the plan's figures.
      - serious
      - An idle-only mismatch deck (divider_idle), one power-up for the three release frequencies, and each new bench's CPU time stated.
-     - The README's CI figures; pending (ci_cpu_budget).
+     - The README's CI figures: 108.7 CPU minutes and 18.5 minutes for the clean-clone .ci/run of commit dfa7010 on 8 cores.
    * - 42
      - startup_ns and the growth check fail as first defined
      - At fast the tank reached 90% before the kick; at slow the high band still rose 20% at 7 ns.

@@ -39,45 +39,45 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit 4c76037, 2026-12-24, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit dfa7010, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
-| Row | Limit | typ | Worst (where) | Margin | Status |
-|---|---|---|---|---|---|
-| low_band_bottom | at most 18.2 GHz | 17.93 | 18.022 (fast) | 0.178 | met on the schematic |
-| low_band_top | at least 18.8 GHz | 19.3 | 18.988 (slow) | 0.188 | met on the schematic |
-| mid_band_bottom | at most 23.5 GHz | 23.17 | 23.352 (fast) | 0.148 | met on the schematic |
-| mid_band_top | at least 24.3 GHz | 24.9 | 24.454 (slow) | 0.154 | met on the schematic |
-| high_band_bottom | at most 34.3 GHz | 33.69 | 33.99 (fast) | 0.31 | met on the schematic |
-| high_band_top | at least 35.2 GHz | 36.16 | 35.512 (slow) | 0.312 | met on the schematic |
-| mid_band_bottom_stretch | at most 23 GHz | 23.17 | 23.352 (fast) | -0.352 | missed on the schematic (stretch) |
-| mid_band_top_stretch | at least 24.5 GHz | 24.9 | 24.454 (slow) | -0.046 | missed on the schematic (stretch) |
-| startup_low | at least 300 mV | 671.5 | 507.83 (slow_cold) | 207.8 | met on the schematic |
-| startup_mid | at least 300 mV | 682.6 | 518.19 (slow_cold) | 218.2 | met on the schematic |
-| startup_high | at least 300 mV | 691.8 | 498.86 (slow) | 198.9 | met on the schematic |
-| startup_mid_mismatch | at least 300 mV | 682.6 | 664.5 (typ sample 6) | 364.5 | met on the schematic |
-| vce_low | at most 1.6 V | 1.038 | 1.104 (fast) | 0.496 | met on the schematic |
-| vce_mid | at most 1.6 V | 1.08 | 1.145 (fast) | 0.455 | met on the schematic |
-| vce_high | at most 1.6 V | 1.152 | 1.2277 (fast) | 0.3723 | met on the schematic |
-| core_current | at most 10 mA | 8.048 | 8.048 (typ) | 1.952 | met on the schematic |
-| divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | 0 | met on the schematic |
-| divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | 0 | met on the schematic |
-| phase_noise | at most -92 dBc/Hz | -98.28 | -97.186 (slow) | 5.186 | met |
-| phase_noise_stretch | at most -98 dBc/Hz | -98.28 | -98.281 (typ) | 0.281 | met (stretch) |
-| model_agreement | at most 2 % | 0.01323 | 0.072693 (slow) | 1.927 | met |
-| function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | met on the schematic |
-| function | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | met on the schematic |
-| counter_low | at most 1 counts | 0.4703 | 0.4703 (typ) | 0.5297 | met |
-| counter_mid | at most 1 counts | 0.4589 | 0.4589 (typ) | 0.5411 | met |
-| counter_high | at most 1 counts | 0.7341 | 0.7341 (typ) | 0.2659 | met |
-| logic_bench | at most 0 failures | 0 | 0 (typ) | 0 | met |
-| logic_reset | at most 0 outputs | 0 | 0 (typ) | 0 | met |
-| flow_route | at most 0 violations | 0 | 0 (typ) | 0 | met |
-| flow_derate | at least 5 % | 5 | 5 (typ) | 0 | met |
-| flow_setup_slow | at least 0 ns | 2.795 | 2.7954 (typ) | 2.795 | met |
-| flow_hold_slow | at least 0 ns | 0.2539 | 0.2539 (typ) | 0.2539 | met |
-| flow_setup_fast | at least 0 ns | 4.814 | 4.814 (typ) | 4.814 | met |
-| flow_hold_fast | at least 0 ns | 0.1058 | 0.1058 (typ) | 0.1058 | met |
-| cores_startup_mid | at least 300 mV | 690.6 | 545.25 (slow_cold) | 245.2 | met |
+| Row | Limit | typ | Worst (where) | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| low_band_bottom | at most 18.2 GHz | 17.92 | 18.016 (fast) | 0.184 | extracted core, rest schematic | met |
+| low_band_top | at least 18.8 GHz | 19.29 | 18.974 (slow) | 0.174 | extracted core, rest schematic | met |
+| mid_band_bottom | at most 23.5 GHz | 23.15 | 23.342 (fast) | 0.158 | extracted core, rest schematic | met |
+| mid_band_top | at least 24.3 GHz | 24.89 | 24.433 (slow) | 0.133 | extracted core, rest schematic | met |
+| high_band_bottom | at most 34.3 GHz | 33.67 | 33.98 (fast) | 0.32 | extracted core, rest schematic | met |
+| high_band_top | at least 35.2 GHz | 36.14 | 35.475 (slow) | 0.275 | extracted core, rest schematic | met |
+| mid_band_bottom_stretch | at most 23 GHz | 23.15 | 23.342 (fast) | -0.342 | extracted core, rest schematic | missed (stretch) |
+| mid_band_top_stretch | at least 24.5 GHz | 24.89 | 24.433 (slow) | -0.067 | extracted core, rest schematic | missed (stretch) |
+| startup_low | at least 300 mV | 668.3 | 509.25 (slow_cold) | 209.2 | extracted core, rest schematic | met |
+| startup_mid | at least 300 mV | 688.1 | 525.08 (slow_cold) | 225.1 | extracted core, rest schematic | met |
+| startup_high | at least 300 mV | 699.7 | 508.48 (slow) | 208.5 | extracted core, rest schematic | met |
+| startup_mid_mismatch | at least 300 mV | 688.1 | 669.64 (typ sample 6) | 369.6 | extracted core, rest schematic | met |
+| vce_low | at most 1.6 V | 1.038 | 1.1008 (fast) | 0.4992 | extracted core, rest schematic | met |
+| vce_mid | at most 1.6 V | 1.083 | 1.1451 (fast) | 0.4549 | extracted core, rest schematic | met |
+| vce_high | at most 1.6 V | 1.157 | 1.2325 (fast) | 0.3675 | extracted core, rest schematic | met |
+| core_current | at most 10 mA | 8.047 | 8.0466 (typ) | 1.953 | extracted core, rest schematic | met |
+| divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | 0 | schematic | met |
+| divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | 0 | schematic | met |
+| phase_noise | at most -92 dBc/Hz | -98.02 | -96.953 (slow) | 4.953 | model | met |
+| phase_noise_stretch | at most -98 dBc/Hz | -98.02 | -98.023 (typ) | 0.023 | model | met (stretch) |
+| model_agreement | at most 2 % | 0.03521 | 0.090731 (slow) | 1.909 | model | met |
+| function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
+| function | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
+| counter_low | at most 1 counts | 0.459 | 0.459 (typ) | 0.541 | counter RTL | met |
+| counter_mid | at most 1 counts | 0.6092 | 0.6092 (typ) | 0.3908 | counter RTL | met |
+| counter_high | at most 1 counts | 0.7226 | 0.7226 (typ) | 0.2774 | counter RTL | met |
+| logic_bench | at most 0 failures | 0 | 0 (typ) | 0 | counter RTL | met |
+| logic_reset | at most 0 outputs | 0 | 0 (typ) | 0 | counter RTL | met |
+| flow_route | at most 0 violations | 0 | 0 (typ) | 0 | routed counter | met |
+| flow_derate | at least 5 % | 5 | 5 (typ) | 0 | routed counter | met |
+| flow_setup_slow | at least 0 ns | 2.795 | 2.7954 (typ) | 2.795 | routed counter | met |
+| flow_hold_slow | at least 0 ns | 0.2539 | 0.2539 (typ) | 0.2539 | routed counter | met |
+| flow_setup_fast | at least 0 ns | 4.814 | 4.814 (typ) | 4.814 | routed counter | met |
+| flow_hold_fast | at least 0 ns | 0.1058 | 0.1058 (typ) | 0.1058 | routed counter | met |
+| cores_startup_mid | at least 300 mV | 690.9 | 542.27 (slow_cold) | 242.3 | extracted core | met |
 
 <!-- results-end -->
 
@@ -96,7 +96,18 @@ met at every corner and sample except the stretch rows, and the own row
 varactor_q_high stands out of reach with three recorded attempts
 (runs/varactor_q_high).
 
-CI_PARAGRAPH
+The clean-clone `.ci/run` of commit dfa7010, with an empty HOME on 8 cores and
+nothing else running, took 18.5 minutes and 108.7 CPU minutes (the user time
+of `time .ci/run`), within the project's 30 minutes and 150 CPU minutes. It
+ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro (63 of 64 spec
+items, the open one varactor_q_high), with every planted fault caught: the
+bias-line gate, the half-size coarse varactor and the Gray count's
+synchroniser cut to 16 bits in sibro, and in sibro_cores a core's coupling
+group in its circuit and its base lines crossed in the layout. An earlier
+clean-clone run, of commit a9d8f2f with the same CI benches, took 24.3
+minutes and 146.6 CPU minutes with recorded make targets running beside it
+at low priority; the CPU minutes of a run therefore depend on what shares the
+machine with it.
 
 ## Use
 
@@ -149,8 +160,9 @@ make crossings          # each block's shortest bench at the crossing corners
 make crossings_divider  # the buffer and divider benches alone at those corners
 ```
 
-Each calls `signoff sim` once a corner with `-j 1` (`make JOBS=2 ...` to
-change it) and writes runs/TARGET.txt. doc/verification.rst describes them
+Each builds the netlists and the extracted core, calls `signoff sim` once a
+corner with `-j 1` (`make JOBS=2 ...` to change it), the corners side by
+side, and writes runs/TARGET.txt. doc/verification.rst describes them
 and gives their results.
 
 ## Tools
