@@ -6,9 +6,7 @@ entry: test-mode entry with the tank running at its largest swing
 .include spice/sibro_divider.spice
 
 * The tank runs in the high band's mode pattern from power-up, at the
-* largest amplitude that osc_low, osc_mid and osc_high reach at the corner,
-* rounded up: 0.87 V at 1.32 V (fast), 0.70 V at 1.20 V (typ), 0.60 V at
-* 125 C and 0.53 V at -40 C on 1.14 V (slow and slow_cold). tst rises at
+* corner's largest amplitude (benches/tank_amplitude.spice). tst rises at
 * ton with div_rst following it, as sibro_ctrl drives them with rst_n high,
 * and the run ends after the chain's release and 4 ns of dividing.
 .param fin=34.75g rport=165 ton=3n
@@ -44,7 +42,7 @@ xout_rst   rst  rst_in  vdd 0 sg13g2_buf_2
 * ----------------------------------------------------------------------------
 
 * p1 and p3 against p2 and p4, each through the high band's loss resistance
-.func tank() {vdd > 1.3 ? 0.87 : (vdd > 1.17 ? 0.70 : (temper > 50 ? 0.60 : 0.53))}
+.include benches/tank_amplitude.spice
 bs1    s1 vdd v = {tank() / 2 * sin(2 * pi * fin * time)}
 bs2    s2 vdd v = {-tank() / 2 * sin(2 * pi * fin * time)}
 xrp1   s1 p1 0 rppd w=2e-6 l=1e-6 m=1 b=0

@@ -9,7 +9,7 @@ release_phase: first divided edge against the input's phase at the reset release
 
 .include spice/sibro_divider.spice
 
-.param fin=36g amp=0.15 t0=2n trel=7n
+.param fin=36g amp=0.15 t0=2n eighth=0 trel={7n + eighth / 8 / fin}
 
 .include benches/div_start.spice
 
@@ -22,38 +22,15 @@ save v(inp) v(inn) v(rst) v(div_clk) v(dp) v(dn)
 + v(xdiv.s4p) v(xdiv.s4n) v(xdiv.s5p) v(xdiv.s5n) v(xdiv.s6p) v(xdiv.s6n)
 + v(xdiv.s7p) v(xdiv.s7n)
 
-alterparam trel=7.000000e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_0.raw
-alterparam trel=7.003472e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_1.raw
-alterparam trel=7.006944e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_2.raw
-alterparam trel=7.010417e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_3.raw
-alterparam trel=7.013889e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_4.raw
-alterparam trel=7.017361e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_5.raw
-alterparam trel=7.020833e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_6.raw
-alterparam trel=7.024306e-09
-reset
-tran 1p 14.5n 0 2p uic
-write release_phase_7.raw
+* release k at 7 ns plus k eighths of the input period, k = 0 to 7
+let eighth = 0
+while eighth < 8
+  alterparam eighth = $&eighth
+  reset
+  tran 1p 14.5n 0 2p uic
+  write release_phase_{$&eighth}.raw
+  let eighth = eighth + 1
+end
 .endc
 
 .end

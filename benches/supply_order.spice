@@ -5,6 +5,15 @@
 * The including deck sets vdd_at and vtest_at (the start of each supply's
 * ramp) and tank_at (the start of the port swing), and saves what its
 * figures read.
+*
+* Both including decks hold the step at most 5 ps. With a 50 ps limit the
+* truncation error control let the Gear steps grow to a few ps between port
+* swings, and ngspice stopped with a time step too small in a buffer
+* follower at slow and a stage-8 latch at fast while tst switched; a larger
+* Newton limit (itl4 = 100) and trapezoidal steps each passed one of the
+* two. A 1 Tohm shunt on every node is added because ngspice stopped with a
+* time step too small in the npn13G2v of a latch released at -40 C, and it
+* draws a few pA.
 
 * The test path is run with the real bias block, and the kit's sg13g2_buf_2,
 * the cells that drive these pins in the macro, stand in for sibro_ctrl.
@@ -56,12 +65,11 @@ xout_rst   rst  rst_in  vdd 0 sg13g2_buf_2
 
 * each port swings half the tank amplitude about vdd, through 100 ohm, from
 * tank_at on. The amplitude is the corner's largest tank, as in the entry
-* bench: 0.87 V at fast, 0.70 V at typ, 0.60 V at slow and 0.53 V at
-* slow_cold (osc runs of the three bands). The swing opens over 100 ps on
+* bench (benches/tank_amplitude.spice). The swing opens over 100 ps on
 * the envelope env, a source with breakpoints: a swing switched on by a step
 * of time had a kink that ngspice could not pass (timestep too small at
 * tank_at, vtest first, at slow and fast).
-.func tank() {vdd > 1.3 ? 0.87 : (vdd > 1.17 ? 0.70 : (temper > 50 ? 0.60 : 0.53))}
+.include benches/tank_amplitude.spice
 venv   env 0 pwl(0 0 {tank_at} 0 {tank_at + 100p} 1)
 bp1    t1 vdd v = {tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
 bp2    t2 vdd v = {tank() / 2 * v(env) * sin(2 * pi * fin * (time - tank_at))}
