@@ -741,7 +741,7 @@ at every corner and both frequencies (commit 6674b18).
 
 At ss, 125 C with bcs resistors, stages 6 to 8 (3 tail fingers, 1.2 kohm)
 follow their clock on both edges, so div and div_start give no ratio (make
-crossings, commit 6674b18). In a latch of stage 6 the held output decays from
+crossings, commit 38d7582 with the changes that commit 6674b18 made). In a latch of stage 6 the held output decays from
 100 to 50 mV within a clock phase and then flips: the swing IR is too small
 against 2 VT there. Before the taper, stage 6 or 8 already toggled out of turn
 at that corner. Loads of 1.5 kohm, 4-finger tails and a 20% larger hold-line
