@@ -450,7 +450,7 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - About 172 CPU minutes by the plan's figures.
      - serious
      - An idle-only mismatch deck (divider_idle), one power-up for the three release frequencies, and each new bench's CPU time stated.
-     - The README's CI figures: 108.7 CPU minutes and 18.5 minutes for the clean-clone .ci/run of commit dfa7010 on 8 cores.
+     - The README's CI figures: 108.7 CPU minutes for the clean-clone .ci/run of commit dfa7010 on 8 cores, and 183.2 and 123.7 in two runs of 52f5fac; pending (ci_cpu_budget).
    * - 42
      - startup_ns and the growth check fail as first defined
      - At fast the tank reached 90% before the kick; at slow the high band still rose 20% at 7 ns.

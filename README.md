@@ -98,16 +98,18 @@ varactor_q_high stands out of reach with three recorded attempts
 
 The clean-clone `.ci/run` of commit dfa7010, with an empty HOME on 8 cores and
 nothing else running, took 18.5 minutes and 108.7 CPU minutes (the user time
-of `time .ci/run`), within the project's 30 minutes and 150 CPU minutes. It
-ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for sibro (63 of 64 spec
-items, the open one varactor_q_high), with every planted fault caught: the
-bias-line gate, the half-size coarse varactor and the Gray count's
-synchroniser cut to 16 bits in sibro, and in sibro_cores a core's coupling
-group in its circuit and its base lines crossed in the layout. An earlier
-clean-clone run, of commit a9d8f2f with the same CI benches, took 24.3
-minutes and 146.6 CPU minutes with recorded make targets running beside it
-at low priority; the CPU minutes of a run therefore depend on what shares the
-machine with it.
+of `time .ci/run`). It ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for
+sibro (63 of 64 spec items, the open one varactor_q_high), with every planted
+fault caught: the bias-line gate, the half-size coarse varactor and the Gray
+count's synchroniser cut to 16 bits in sibro, and in sibro_cores a core's
+coupling group in its circuit and its base lines crossed in the layout.
+Commit 52f5fac, which changes only how three bench decks are written, was
+run the same way twice, with the same verdicts, faults caught and figure in
+every row of the tables above: once in 32.9 minutes and 183.2 CPU minutes,
+and once in 20.5 minutes and 123.7 CPU minutes. The CPU minutes
+of one run therefore vary by more than half on this machine with what else
+shares it, and one of the three runs is above the project's 150;
+signoff/pending keeps the budget open (ci_cpu_budget).
 
 ## Use
 
