@@ -36,7 +36,7 @@ def tuning_points(vdd):
 def model_frequencies():
     from sibro import model
 
-    fitted = model.fit_from_env()
+    fitted = model.fit_from_env(noise=False)
     return {band: [fitted.frequency_hz(band, vtune) for vtune in tuning_points(fitted.vdd)]
             for band in BANDS}
 

@@ -7,14 +7,15 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from sibro.bands import BANDS
+from sibro import measure
+from sibro.bands import BANDS, group_difference
 from sibro.measure import MeasureError
 from sibro.rawfile import RawFileError, read_raw
 
@@ -40,6 +41,24 @@ STEPS_PER_CYCLE = 40
 NOISE_BAND = "mid"
 NOISE_CARRIER = 23.9e9
 NOISE_OFFSET = 1e6
+
+# bench reference current, and its step either side for the tank's pushing
+IREF = 100e-6
+PUSH_STEP = 0.05
+
+# transient from a kick, in seconds
+TONE_STEP = 1e-12
+TONE_END = 2.5e-9
+TONE_WINDOW = 1e-9
+LEAST_SWING = 0.05
+MOST_DRIFT = 0.002
+
+# Sources that set the tail current: every device of the bias cell (the
+# reference mirrors and their resistors) and the MOS devices of the cores
+# (the tail units and their switches). Each name is a device's total, not
+# one of the parts that ngspice lists after it.
+TAIL_SOURCES = re.compile(r"n\.xbias\.[^.]+\.(nsg13_(lv|hv)_[np]mos|nr1)|q\.xbias\.[^.]+\.qnpn13g2"
+                          r"|n\.xcores\.[^.]+\.nsg13_(lv|hv)_[np]mos")
 
 # counter
 REFERENCE_HZ = 100e6
@@ -94,6 +113,20 @@ def phase_noise_dbc(noise_density, carrier, offset, capacitance, amplitude, qual
     return 10 * math.log10(ratio)
 
 
+def pushing_phase_noise_dbc(current_density, pushing, offset):
+    """Narrowband FM of the tail current: L = (df/dI)^2 S_I / (2 fm^2)."""
+    ratio = pushing ** 2 * current_density / (2 * offset ** 2)
+    if not ratio > 0:
+        raise MeasureError(f"no FM term from S_I = {current_density:.4g} A^2/Hz and "
+                           f"df/dI = {pushing:.4g} Hz/A")
+    return 10 * math.log10(ratio)
+
+
+def power_sum_dbc(*levels):
+    """Sum of uncorrelated noise levels given in dB."""
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
 def counter_count(frequency, gate_cycles=GATE_CYCLES):
     """Divided edges over the gate, N = floor(f * gate / (256 * f_ref))."""
     edges = frequency * gate_cycles / (DIVIDE * REFERENCE_HZ)
@@ -120,7 +153,12 @@ def count_range(frequency, gate_cycles=GATE_CYCLES):
 
 # Supplies, reference, tuning and select come in through pin resistors, and
 # the test path is off. The buffer's taps load the ports as in the macro.
+# At slow the operating point of the low band's AC and driven runs failed
+# after minutes of gmin and source stepping, stuck at an off core's npn13G2.
+# A least junction conductance of 0.1 nS finds it in seconds. A 1 Tohm shunt
+# on every node cleared the AC run but not the driven one.
 TANK = """\
+.option gmin=1e-10
 .include header.spice
 .include cells.spice
 .include {root}/build/xschem/sibro_bias.spice
@@ -129,7 +167,7 @@ TANK = """\
 
 vsup      vdd        0  {{vdd}}
 vtestsup  vtest      0  {{vtest}}
-iiref     0  iref       100u
+iiref     0  iref       {iref}
 vvtune    vtune_src  0  {vtune}
 vvfine    vfine_src  0  {{vdd / 2}}
 vsel0     sel0_src   0  {sel0}
@@ -149,6 +187,13 @@ xbias     iref vtune vfine sel0 sel1 sel2 tst tgate line
 xbuffer   p1 p2 p3 p4 bufp bufn tst ibuf vtest vdd 0  sibro_buffer
 xrdiv     vdd idiv   0  rppd w=1e-6 l=7.5e-6
 xrconv    vdd iconv  0  rppd w=1e-6 l=7.5e-6
+"""
+
+# The coil's centre tap is fed through an ammeter, which carries the active
+# core's collector current.
+COIL = """\
+vctap  vdd ctap  0
+xcoil  p1 p2 p3 p4 ctap  sibro_coil
 """
 
 CORE_AC = """\
@@ -232,12 +277,47 @@ print v(vm)
 """
 
 
+# From the operating point, a 100 fC kick into p1 starts the tank near its
+# final swing; ngspice devices are silent in transient.
+TONE = """\
+{name}: cores on the coil, {band} band at vtune {vtune} V and iref {iref}, from a kick
+{tank}
+{coil}
+ikick  0 p1 pwl(0 0 50p 0 51p 10m 61p 10m 62p 0)
+.control
+set num_threads=1
+option method=trap
+tran {step} {stop} 0 {step}
+write {name}.raw v(p1) v(p2) v(p3) v(p4) i(vctap)
+.endc
+.end
+"""
+
+
+# The collector current through the centre tap, as a voltage for .noise,
+# with the noise referred to the reference pin.
+TAIL = """\
+model_tail: noise of the active core's collector current at the offset
+{tank}
+{coil}
+hcollect  collect 0  vctap 1
+iac       0 iref  dc 0 ac 1
+.control
+set num_threads=1
+noise v(collect) iac lin 1 {offset} {offset} 1
+echo section tail
+print all
+.endc
+.end
+"""
+
+
 def select_levels(band):
     return {f"sel{core}": ("{vdd}" if core == BANDS[band].core else "0") for core in range(3)}
 
 
-def tank_text(band, vtune):
-    return TANK.format(root=ROOT, vtune=f"{vtune:.6g}", **select_levels(band))
+def tank_text(band, vtune, iref=IREF):
+    return TANK.format(root=ROOT, vtune=f"{vtune:.6g}", iref=f"{iref:.6g}", **select_levels(band))
 
 
 def groups(band):
@@ -300,6 +380,16 @@ def noise_deck(band, vtune):
     (a1, a2), (b1, b2) = groups(band)
     return NOISE.format(tank=tank_text(band, vtune), a1=a1, a2=a2, b1=b1, b2=b2,
                         carrier=f"{NOISE_CARRIER:.6g}")
+
+
+def tail_deck(band, vtune):
+    return TAIL.format(tank=tank_text(band, vtune), coil=COIL, offset=f"{NOISE_OFFSET:.6g}")
+
+
+def tone_deck(name, band, vtune, iref):
+    return TONE.format(name=name, band=band, vtune=f"{vtune:.6g}", iref=f"{iref:.6g}",
+                       tank=tank_text(band, vtune, iref), coil=COIL,
+                       step=f"{TONE_STEP:.4g}", stop=f"{TONE_END:.4g}")
 
 
 # ---------------------------------------------------------------------------
@@ -414,13 +504,23 @@ class Coil:
 
 @dataclass
 class Noise:
-    """Tank noise at the phase-noise point and the resistor check beside it."""
+    """Tank and tail noise at the phase-noise point, and the resistor check beside it."""
     vtune: float
     carrier: float
     density: float
     passive_conductance: float
     resistor_ratio: float
     resistor_share: float
+    tail_density: float = 0.0
+    pushing: float = 0.0
+
+
+@dataclass
+class Tone:
+    """Oscillating core on the coil, and its collector current at the operating point."""
+    frequency: float
+    swing: float
+    current: float
 
 
 class Model:
@@ -494,11 +594,20 @@ class Model:
         noise = self._noise()
         return noise_factor(noise.density, noise.passive_conductance, self.temperature)
 
-    def phase_noise_dbc(self, offset=NOISE_OFFSET):
+    def tank_phase_noise_dbc(self, offset=NOISE_OFFSET):
+        """Leeson's term, from the tank-referred noise at the carrier."""
         noise = self._noise()
         return phase_noise_dbc(noise.density, noise.carrier, offset,
                                self.capacitance_f(NOISE_BAND, noise.vtune, noise.carrier),
                                self.amplitude_v(NOISE_BAND), self.tank_quality(), self.temperature)
+
+    def tail_phase_noise_dbc(self, offset=NOISE_OFFSET):
+        """FM term of the tail current's noise at the offset."""
+        noise = self._noise()
+        return pushing_phase_noise_dbc(noise.tail_density, noise.pushing, offset)
+
+    def phase_noise_dbc(self, offset=NOISE_OFFSET):
+        return power_sum_dbc(self.tank_phase_noise_dbc(offset), self.tail_phase_noise_dbc(offset))
 
     def _noise(self):
         if self.noise is None:
@@ -556,6 +665,20 @@ def fit_drive(folder, band, vdd):
                  admittance.imag / (2 * math.pi * frequency))
 
 
+def tail_from_log(log):
+    """Noise power of the collector current from the mirrors and tail units, in A^2/Hz."""
+    sections = read_sections(log)
+    if "tail" not in sections:
+        raise MeasureError("no section tail in the tail noise log")
+    tail = [value for name, value in sections["tail"].items()
+            if name.startswith("onoise_") and TAIL_SOURCES.fullmatch(name[len("onoise_"):])]
+    if not tail:
+        raise MeasureError("the tail noise names no device of the bias cell and no MOS device of the cores")
+    if any(isinstance(value, complex) or not math.isfinite(value) or value < 0 for value in tail):
+        raise MeasureError("a tail noise contribution is negative or not a finite real")
+    return sum(value ** 2 for value in tail)
+
+
 def noise_from_log(log, vtune, temperature):
     """Tank noise, resistor check and passive loss from the noise deck's log."""
     sections = read_sections(log)
@@ -590,13 +713,52 @@ def noise_from_log(log, vtune, temperature):
     return Noise(vtune, NOISE_CARRIER, density, passive.real, ratio, share)
 
 
+def tone(folder, name, band, vtune, iref=IREF):
+    """Run the cores on the coil from a kick and read the settled tone."""
+    run_ngspice(folder, name, tone_deck(name, band, vtune, iref))
+    raw = read_raw(os.path.join(folder, f"{name}.raw"))
+    t = raw.scale
+    if t[-1] < 0.999 * TONE_END:
+        raise MeasureError(f"{name} stops at {t[-1] * 1e9:.3f} ns")
+    tank = group_difference(raw, band)
+    start = TONE_END - TONE_WINDOW
+    swing = measure.amplitude(t, tank, start, TONE_END)
+    if swing < LEAST_SWING:
+        raise MeasureError(f"the {band} band tank swings {swing * 1e3:.1f} mV in {name}, it is not oscillating")
+
+    # the two halves of the window must agree, or the tank is still settling
+    middle = TONE_END - TONE_WINDOW / 2
+    first, second = measure.frequency(t, tank, start, middle), measure.frequency(t, tank, middle, TONE_END)
+    if abs(second / first - 1) > MOST_DRIFT:
+        raise MeasureError(f"the tank drifts from {first / 1e9:.4f} to {second / 1e9:.4f} GHz in {name}")
+    # The first point is the operating point, before the kick. The mirror
+    # noise of the .noise run is read there too, so both see the same gain.
+    return Tone(measure.frequency(t, tank, start, TONE_END), swing, float(raw["i(vctap)"][0]))
+
+
+def pushing(low, high):
+    """Frequency step over the step of the operating collector current, in Hz/A."""
+    step = high.current - low.current
+    if not step > 0:
+        raise MeasureError(f"the collector current does not rise with iref "
+                           f"({low.current * 1e3:.4f} to {high.current * 1e3:.4f} mA)")
+    return (high.frequency - low.frequency) / step
+
+
 def fit_noise(folder, model):
     try:
         vtune = model.vtune_for(NOISE_BAND, NOISE_CARRIER)
     except MeasureError as error:
         raise NoiseMissing(f"no phase noise: {error}") from error
     log = run_ngspice(folder, "model_noise", noise_deck(NOISE_BAND, vtune))
-    return noise_from_log(log, vtune, model.temperature)
+    noise = noise_from_log(log, vtune, model.temperature)
+
+    # tail noise at the offset, and the pushing at the same point with iref
+    # a few percent either side
+    tail = tail_from_log(run_ngspice(folder, "model_tail", tail_deck(NOISE_BAND, vtune)))
+    low = tone(folder, "model_push_low", NOISE_BAND, vtune, IREF * (1 - PUSH_STEP))
+    high = tone(folder, "model_push_high", NOISE_BAND, vtune, IREF * (1 + PUSH_STEP))
+    return replace(noise, tail_density=tail, pushing=pushing(low, high))
 
 
 def fit(folder, header, netlist, vdd, temperature, corner="", noise=True):

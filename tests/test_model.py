@@ -93,6 +93,51 @@ def test_phase_noise_moves_with_amplitude_noise_and_offset():
         == pytest.approx(base - 20.0, abs=0.01)
 
 
+# tail-current FM term
+def test_pushing_term_of_known_parts():
+    # 500 pA/rtHz, 100 MHz/mA: (1e11)^2 * 2.5e-19 / (2 * 1e12) = 1.25e-9
+    found = model.pushing_phase_noise_dbc(500e-12 ** 2, 100e6 / 1e-3, 1e6)
+    assert found == pytest.approx(10 * math.log10(1.25e-9), abs=1e-9)
+    assert found == pytest.approx(-89.03, abs=0.01)
+
+
+def test_pushing_term_moves_with_pushing_noise_and_offset():
+    base = model.pushing_phase_noise_dbc(500e-12 ** 2, 1e11, 1e6)
+    assert model.pushing_phase_noise_dbc(500e-12 ** 2, 2e11, 1e6) == pytest.approx(base + 6.02, abs=0.01)
+    assert model.pushing_phase_noise_dbc(500e-12 ** 2, -1e11, 1e6) == pytest.approx(base, abs=1e-9)
+    assert model.pushing_phase_noise_dbc(2 * 500e-12 ** 2, 1e11, 1e6) == pytest.approx(base + 3.01, abs=0.01)
+    assert model.pushing_phase_noise_dbc(500e-12 ** 2, 1e11, 10e6) == pytest.approx(base - 20.0, abs=0.01)
+
+
+def test_pushing_term_needs_noise_and_pushing():
+    with pytest.raises(MeasureError):
+        model.pushing_phase_noise_dbc(0.0, 1e11, 1e6)
+    with pytest.raises(MeasureError):
+        model.pushing_phase_noise_dbc(500e-12 ** 2, 0.0, 1e6)
+
+
+def test_power_sum_of_levels():
+    assert model.power_sum_dbc(-90.0, -90.0) == pytest.approx(-86.99, abs=0.01)
+    assert model.power_sum_dbc(-98.0, -94.0) == pytest.approx(-92.54, abs=0.01)
+    assert model.power_sum_dbc(-94.0, -98.0) == pytest.approx(-92.54, abs=0.01)
+
+
+def test_pushing_from_two_tones():
+    low = model.Tone(23.90e9, 0.74, 4.0e-3)
+    high = model.Tone(23.94e9, 0.81, 4.4e-3)
+    assert model.pushing(low, high) == pytest.approx(100e6 / 1e-3, rel=1e-9)
+    # a tank that falls with current pushes with a negative sign
+    assert model.pushing(model.Tone(23.94e9, 0.74, 4.0e-3), model.Tone(23.90e9, 0.81, 4.4e-3)) \
+        == pytest.approx(-100e6 / 1e-3, rel=1e-9)
+
+
+def test_pushing_needs_a_current_step():
+    with pytest.raises(MeasureError):
+        model.pushing(model.Tone(23.90e9, 0.74, 4.4e-3), model.Tone(23.94e9, 0.81, 4.0e-3))
+    with pytest.raises(MeasureError):
+        model.pushing(model.Tone(23.90e9, 0.74, 4.0e-3), model.Tone(23.94e9, 0.81, 4.0e-3))
+
+
 # counter
 def test_counter_reads_25_mhz_a_count():
     assert model.counter_count(23.9e9) == 956
@@ -162,6 +207,16 @@ def test_model_without_noise_run():
         known_model().phase_noise_dbc()
 
 
+def test_model_adds_the_tail_term():
+    fitted = known_model()
+    density, _ = resistor_tank(capacitance=236e-15)
+    fitted.noise = model.Noise(0.6, 23.9e9, density, 1 / 300, 1.0, 0.1, 500e-12 ** 2, 1e11)
+    tank = fitted.tank_phase_noise_dbc()
+    assert fitted.tail_phase_noise_dbc() == pytest.approx(-89.03, abs=0.01)
+    assert fitted.phase_noise_dbc() == pytest.approx(10 * math.log10(10 ** (tank / 10) + 1.25e-9), abs=1e-6)
+    assert fitted.phase_noise_dbc() > max(tank, fitted.tail_phase_noise_dbc())
+
+
 # readers
 def test_noise_log_case():
     noise = model.noise_from_log((CASES / "model_noise.log").read_text(), 0.572, 300.15)
@@ -194,6 +249,34 @@ def test_noise_log_without_poly_resistors():
     lines = [line for line in (CASES / "model_noise.log").read_text().splitlines() if ".nr1 =" not in line]
     with pytest.raises(MeasureError):
         model.noise_from_log("\n".join(lines), 0.572, 300.15)
+
+
+def test_tail_log_case():
+    # the devices of the bias cell and the MOS devices of the cores, and nothing else
+    devices = [2.4429342606e-10, 1.7761968227e-10, 3.8210894115e-10, 2.1497943537e-10, 1.4661437939e-10,
+               5.4308501366e-14, 2.2016433591e-12] + 4 * [3.4478561284e-11]
+    found = model.tail_from_log((CASES / "model_tail.log").read_text())
+    assert found == pytest.approx(sum(value ** 2 for value in devices), rel=1e-9)
+    assert math.sqrt(found) == pytest.approx(556.5e-12, rel=1e-3)
+
+
+def test_tail_log_missing_its_section():
+    text = (CASES / "model_tail.log").read_text().replace("section tail", "section other")
+    with pytest.raises(MeasureError):
+        model.tail_from_log(text)
+
+
+def test_tail_log_without_mirror_devices():
+    lines = [line for line in (CASES / "model_tail.log").read_text().splitlines()
+             if "xbias." not in line and "mos =" not in line]
+    with pytest.raises(MeasureError):
+        model.tail_from_log("\n".join(lines))
+
+
+def test_tail_log_negative_contribution():
+    text = (CASES / "model_tail.log").read_text().replace("= 3.8210894115e-10", "= -3.8210894115e-10")
+    with pytest.raises(MeasureError):
+        model.tail_from_log(text)
 
 
 def test_fundamental_of_a_known_sine():
