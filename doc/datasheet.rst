@@ -1278,7 +1278,28 @@ a sinusoidal tank. The estimate leaves out two effects of opposite sign. At the
 operating point the core transistors carry their balanced current throughout,
 while in oscillation they switch, so their noise is counted in full. The tail's
 noise near 2 f0, which a switching pair folds onto the carrier, is common mode
-at the operating point and is not counted. Flicker noise is not counted.
+at the operating point and is not counted.
+
+The tail current also carries the flicker noise of the bias mirrors and the
+tail units at the offset itself, and the tank's frequency moves with that
+current, through the amplitude that the varactors average over and through the
+cores' own capacitance. The estimate adds this as narrowband FM. A second
+.noise run at the same point reads the noise of the active core's collector
+current at 1 MHz through an ammeter in the coil's centre tap, and S_I sums the
+sources of the bias block and the MOS devices of the cores, that is the
+mirrors, their resistors and the tail units. Two transients of the cores on the
+coil from a kick, with iref 5% below and above 100 uA, give the pushing
+K = df/dI, where I is the collector current at each run's operating point, at
+which the .noise run reads it too. The two terms add in power.
+
+.. math::
+
+   \mathcal{L}_{tail}(\Delta f) = 10\log_{10}\frac{K^2 S_I}{2\,\Delta f^2},
+   \qquad
+   \mathcal{L} = 10\log_{10}\left(10^{\mathcal{L}_{Leeson}/10} + 10^{\mathcal{L}_{tail}/10}\right)
+
+The flicker noise of the core transistors, which the switching pair
+upconverts, is not counted.
 
 The kit's rppd and rsil are Verilog-A resistors (r3_cmc), so their noise in
 .noise is checked at every run. A lone rppd of the base-feed size in the noise

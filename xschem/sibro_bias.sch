@@ -28,8 +28,8 @@ C {iopin.sym} -200 680 0 0 {name=p18 lab=iconv}
 C {iopin.sym} -200 720 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -200 760 0 0 {name=p20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1
-l=0.5u
-w=16u
+l=0.35u
+w=12u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -38,15 +38,15 @@ N 120 -30 120 -50 {lab=iref}
 C {lab_pin.sym} 120 -50 0 0 {name=l1 sig_type=std_logic lab=iref}
 N 80 0 60 0 {lab=iref}
 C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=iref}
-N 120 30 120 50 {lab=vss}
-C {lab_pin.sym} 120 50 0 0 {name=l3 sig_type=std_logic lab=vss}
+N 120 30 120 50 {lab=s1}
+C {lab_pin.sym} 120 50 0 0 {name=l3 sig_type=std_logic lab=s1}
 N 120 0 140 0 {lab=vss}
 C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 100 uA from the bench} 150 -20 0 0 0.2 0.2 {}
+T {reference diode, 100 uA from the bench. L = 0.35 um: behind its resistor a larger gate settled late at power-up} 150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2
-l=0.5u
-w=32u
-ng=8
+l=0.35u
+w=48u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -54,15 +54,15 @@ N 420 -30 420 -50 {lab=ref_p}
 C {lab_pin.sym} 420 -50 0 0 {name=l5 sig_type=std_logic lab=ref_p}
 N 380 0 360 0 {lab=iref}
 C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=iref}
-N 420 30 420 50 {lab=vss}
-C {lab_pin.sym} 420 50 0 0 {name=l7 sig_type=std_logic lab=vss}
+N 420 30 420 50 {lab=s2}
+C {lab_pin.sym} 420 50 0 0 {name=l7 sig_type=std_logic lab=s2}
 N 420 0 440 0 {lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {200 uA at L = 0.25 um: ref_p slewed for 3 ns at slow_cold on 100 uA and longer gates} 450 -60 0 0 0.2 0.2 {}
+T {1:4, 400 uA, for the pMOS diode, whose flicker noise on the tails falls with its current} 450 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
-l=0.25u
-w=8u
-ng=2
+l=0.3u
+w=56u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -70,14 +70,14 @@ N 720 30 720 50 {lab=ref_p}
 C {lab_pin.sym} 720 50 0 0 {name=l9 sig_type=std_logic lab=ref_p}
 N 680 0 660 0 {lab=ref_p}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=ref_p}
-N 720 -30 720 -50 {lab=vdd}
-C {lab_pin.sym} 720 -50 0 0 {name=l11 sig_type=std_logic lab=vdd}
+N 720 -30 720 -50 {lab=s3}
+C {lab_pin.sym} 720 -50 0 0 {name=l11 sig_type=std_logic lab=s3}
 N 720 0 740 0 {lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M4
-l=0.25u
-w=32u
-ng=8
+l=0.3u
+w=224u
+ng=56
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -85,15 +85,15 @@ N 1020 30 1020 50 {lab=tgate}
 C {lab_pin.sym} 1020 50 0 0 {name=l13 sig_type=std_logic lab=tgate}
 N 980 0 960 0 {lab=ref_p}
 C {lab_pin.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=ref_p}
-N 1020 -30 1020 -50 {lab=vdd}
-C {lab_pin.sym} 1020 -50 0 0 {name=l15 sig_type=std_logic lab=vdd}
+N 1020 -30 1020 -50 {lab=s4}
+C {lab_pin.sym} 1020 -50 0 0 {name=l15 sig_type=std_logic lab=s4}
 N 1020 0 1040 0 {lab=vdd}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {800 uA into the tail gate diode, which charges about 2 pF of tail gates before the 3 ns kick} 1050 -20 0 0 0.2 0.2 {}
+T {1:4, 1.6 mA into the tail gate diode. L = 0.3 um: longer gates followed vdd on a 1 ns ramp and the tail gate settled 3.5 ns late} 1050 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M5
 l=0.25u
-w=60u
-ng=30
+w=112u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -105,7 +105,7 @@ N 1320 30 1320 50 {lab=vss}
 C {lab_pin.sym} 1320 50 0 0 {name=l19 sig_type=std_logic lab=vss}
 N 1320 0 1340 0 {lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {tail gate diode, 30 fingers at the tail units' current density} 1350 -20 0 0 0.2 0.2 {}
+T {tail gate diode at the tail units' L and density. At 1.6 mA its flicker noise on the tails is 0.7 times that at 0.8 mA} 1350 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M6
 l=0.13u
 w=20u
@@ -563,8 +563,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 720 1570 720 1550 {lab=iref}
-C {lab_pin.sym} 720 1550 0 0 {name=l139 sig_type=std_logic lab=iref}
+N 720 1570 720 1550 {lab=test_ref}
+C {lab_pin.sym} 720 1550 0 0 {name=l139 sig_type=std_logic lab=test_ref}
 N 680 1600 660 1600 {lab=tst}
 C {lab_pin.sym} 660 1600 0 0 {name=l140 sig_type=std_logic lab=tst}
 N 720 1630 720 1650 {lab=test_gate}
@@ -582,8 +582,8 @@ N 1020 1630 1020 1650 {lab=test_gate}
 C {lab_pin.sym} 1020 1650 0 0 {name=l143 sig_type=std_logic lab=test_gate}
 N 980 1600 960 1600 {lab=tst_n}
 C {lab_pin.sym} 960 1600 0 0 {name=l144 sig_type=std_logic lab=tst_n}
-N 1020 1570 1020 1550 {lab=iref}
-C {lab_pin.sym} 1020 1550 0 0 {name=l145 sig_type=std_logic lab=iref}
+N 1020 1570 1020 1550 {lab=test_ref}
+C {lab_pin.sym} 1020 1550 0 0 {name=l145 sig_type=std_logic lab=test_ref}
 N 1020 1600 1040 1600 {lab=vdd}
 C {lab_pin.sym} 1040 1600 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=M54
@@ -617,7 +617,7 @@ N 120 1930 120 1950 {lab=vss}
 C {lab_pin.sym} 120 1950 0 0 {name=l153 sig_type=std_logic lab=vss}
 N 120 1900 140 1900 {lab=vss}
 C {lab_pin.sym} 140 1900 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {9/8 of the reference diode, for the lower drain voltage under the cascode: 104 uA at slow, 111 uA at typ, 123 uA at fast} 150 1880 0 0 0.2 0.2 {}
+T {9/8 of the test reference diode, for the lower drain voltage under the cascode: 89 uA at slow_cold, 96 uA at slow, 106 uA at typ, 123 uA at fast} 150 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1900 0 0 {name=M61
 l=0.45u
 w=20u
@@ -754,4 +754,101 @@ value=5f}
 C {lab_pin.sym} 380 2520 0 0 {name=l_Cw10_p lab=fine2}
 C {lab_pin.sym} 380 2580 0 0 {name=l_Cw10_m lab=vss}
 T {50 um of Metal2 to the core, 5 fF} 340 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 150 0 0 {name=R1
+w=1e-6
+l=5.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1700 120 1700 100 {lab=s1}
+C {lab_pin.sym} 1700 100 0 0 {name=l_R1_a sig_type=std_logic lab=s1}
+N 1700 180 1700 200 {lab=vss}
+C {lab_pin.sym} 1700 200 0 0 {name=l_R1_b sig_type=std_logic lab=vss}
+T {1.5 kohm, 0.15 V: the mirror then copies its resistors, whose thermal noise lies well below the MOS flicker noise at 1 MHz} 1750 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 150 0 0 {name=R2
+w=4e-6
+l=5.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2000 120 2000 100 {lab=s2}
+C {lab_pin.sym} 2000 100 0 0 {name=l_R2_a sig_type=std_logic lab=s2}
+N 2000 180 2000 200 {lab=vss}
+C {lab_pin.sym} 2000 200 0 0 {name=l_R2_b sig_type=std_logic lab=vss}
+T {R1 / 4, four times as wide} 2050 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 150 0 0 {name=R3
+w=4e-6
+l=5.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2300 120 2300 100 {lab=vdd}
+C {lab_pin.sym} 2300 100 0 0 {name=l_R3_a sig_type=std_logic lab=vdd}
+N 2300 180 2300 200 {lab=s3}
+C {lab_pin.sym} 2300 200 0 0 {name=l_R3_b sig_type=std_logic lab=s3}
+T {375 ohm, 0.15 V at 400 uA} 2350 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 150 0 0 {name=R4
+w=16e-6
+l=5.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2600 120 2600 100 {lab=vdd}
+C {lab_pin.sym} 2600 100 0 0 {name=l_R4_a sig_type=std_logic lab=vdd}
+N 2600 180 2600 200 {lab=s4}
+C {lab_pin.sym} 2600 200 0 0 {name=l_R4_b sig_type=std_logic lab=s4}
+T {R3 / 4} 2650 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1750 0 0 {name=M8
+l=0.3u
+w=13.75u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1620 1720 1620 1700 {lab=s8}
+C {lab_pin.sym} 1620 1700 0 0 {name=l_M8_t sig_type=std_logic lab=s8}
+N 1580 1750 1560 1750 {lab=ref_p}
+C {lab_pin.sym} 1560 1750 0 0 {name=l_M8_g sig_type=std_logic lab=ref_p}
+N 1620 1780 1620 1800 {lab=test_ref}
+C {lab_pin.sym} 1620 1800 0 0 {name=l_M8_b sig_type=std_logic lab=test_ref}
+N 1620 1750 1640 1750 {lab=vdd}
+C {lab_pin.sym} 1640 1750 0 1 {name=l_M8_w sig_type=std_logic lab=vdd}
+T {test copy near 100 uA, 5% below a quarter of M3, which holds the test current at fast where the former reference held it} 1650 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 1750 0 0 {name=R8
+w=1e-6
+l=5.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2300 1720 2300 1700 {lab=vdd}
+C {lab_pin.sym} 2300 1700 0 0 {name=l_R8_a sig_type=std_logic lab=vdd}
+N 2300 1780 2300 1800 {lab=s8}
+C {lab_pin.sym} 2300 1800 0 0 {name=l_R8_b sig_type=std_logic lab=s8}
+T {4 R3, 2% longer} 2350 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1750 0 0 {name=M9
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 2620 1720 2620 1700 {lab=test_ref}
+C {lab_pin.sym} 2620 1700 0 0 {name=l_M9_t sig_type=std_logic lab=test_ref}
+N 2580 1750 2560 1750 {lab=test_ref}
+C {lab_pin.sym} 2560 1750 0 0 {name=l_M9_g sig_type=std_logic lab=test_ref}
+N 2620 1780 2620 1800 {lab=vss}
+C {lab_pin.sym} 2620 1800 0 0 {name=l_M9_b sig_type=std_logic lab=vss}
+N 2620 1750 2640 1750 {lab=vss}
+C {lab_pin.sym} 2640 1750 0 1 {name=l_M9_w sig_type=std_logic lab=vss}
+T {test reference diode, the former reference diode: the sinks copy it, and a tst edge no longer reaches the tail gate} 2650 1730 0 0 0.2 0.2 {}
 T {Wire loads are ideal capacitors to vss at about 0.1 fF/um, and are dropped once the bias block is drawn.} -40 2770 0 0 0.2 0.2 {}
