@@ -209,7 +209,7 @@ sign-off pending list says which corner and why.
 
 .. results-begin
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit dfa7010, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit abef3ae, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -225,13 +225,13 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
    * - low_band_bottom
      - at most 18.2 GHz
      - 17.92
-     - 18.016 (fast)
-     - 0.184
+     - 18.012 (fast)
+     - 0.188
      - extracted core, rest schematic
      - met
    * - low_band_top
      - at least 18.8 GHz
-     - 19.29
+     - 19.3
      - 18.974 (slow)
      - 0.174
      - extracted core, rest schematic
@@ -239,99 +239,99 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
    * - mid_band_bottom
      - at most 23.5 GHz
      - 23.15
-     - 23.342 (fast)
-     - 0.158
+     - 23.334 (fast)
+     - 0.166
      - extracted core, rest schematic
      - met
    * - mid_band_top
      - at least 24.3 GHz
      - 24.89
-     - 24.433 (slow)
-     - 0.133
+     - 24.434 (slow)
+     - 0.134
      - extracted core, rest schematic
      - met
    * - high_band_bottom
      - at most 34.3 GHz
      - 33.67
-     - 33.98 (fast)
-     - 0.32
+     - 33.99 (fast)
+     - 0.31
      - extracted core, rest schematic
      - met
    * - high_band_top
      - at least 35.2 GHz
-     - 36.14
-     - 35.475 (slow)
-     - 0.275
+     - 36.13
+     - 35.471 (slow)
+     - 0.271
      - extracted core, rest schematic
      - met
    * - mid_band_bottom_stretch
      - at most 23 GHz
      - 23.15
-     - 23.342 (fast)
-     - -0.342
+     - 23.334 (fast)
+     - -0.334
      - extracted core, rest schematic
      - missed (stretch)
    * - mid_band_top_stretch
      - at least 24.5 GHz
      - 24.89
-     - 24.433 (slow)
-     - -0.067
+     - 24.434 (slow)
+     - -0.066
      - extracted core, rest schematic
      - missed (stretch)
    * - startup_low
      - at least 300 mV
-     - 668.3
-     - 509.25 (slow_cold)
-     - 209.2
+     - 686.6
+     - 577.66 (slow_cold)
+     - 277.7
      - extracted core, rest schematic
      - met
    * - startup_mid
      - at least 300 mV
-     - 688.1
-     - 525.08 (slow_cold)
-     - 225.1
+     - 706.9
+     - 596.8 (slow_cold)
+     - 296.8
      - extracted core, rest schematic
      - met
    * - startup_high
      - at least 300 mV
-     - 699.7
-     - 508.48 (slow)
-     - 208.5
+     - 719.4
+     - 543.92 (slow)
+     - 243.9
      - extracted core, rest schematic
      - met
    * - startup_mid_mismatch
      - at least 300 mV
-     - 688.1
-     - 669.64 (typ sample 6)
-     - 369.6
+     - 706.9
+     - 697.91 (typ sample 6)
+     - 397.9
      - extracted core, rest schematic
      - met
    * - vce_low
      - at most 1.6 V
-     - 1.038
-     - 1.1008 (fast)
-     - 0.4992
+     - 1.044
+     - 1.0917 (fast)
+     - 0.5083
      - extracted core, rest schematic
      - met
    * - vce_mid
      - at most 1.6 V
-     - 1.083
-     - 1.1451 (fast)
-     - 0.4549
+     - 1.09
+     - 1.1346 (fast)
+     - 0.4654
      - extracted core, rest schematic
      - met
    * - vce_high
      - at most 1.6 V
-     - 1.157
-     - 1.2325 (fast)
-     - 0.3675
+     - 1.17
+     - 1.2194 (fast)
+     - 0.3806
      - extracted core, rest schematic
      - met
    * - core_current
      - at most 10 mA
-     - 8.047
-     - 8.0466 (typ)
-     - 1.953
+     - 9.228
+     - 9.2276 (typ)
+     - 0.7724
      - extracted core, rest schematic
      - met
    * - divider_ratio
@@ -350,23 +350,23 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - phase_noise
      - at most -92 dBc/Hz
-     - -98.02
-     - -96.953 (slow)
-     - 4.953
+     - -95.35
+     - -93.437 (fast)
+     - 1.437
      - model
      - met
    * - phase_noise_stretch
      - at most -98 dBc/Hz
-     - -98.02
-     - -98.023 (typ)
-     - 0.023
+     - -95.35
+     - -95.346 (typ)
+     - -2.654
      - model
-     - met (stretch)
+     - missed (stretch)
    * - model_agreement
      - at most 2 %
-     - 0.03521
-     - 0.090731 (slow)
-     - 1.909
+     - 0.01091
+     - 0.055654 (slow)
+     - 1.944
      - model
      - met
    * - function_typ
@@ -385,23 +385,23 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - counter_low
      - at most 1 counts
-     - 0.459
-     - 0.459 (typ)
-     - 0.541
+     - 0.4965
+     - 0.4965 (typ)
+     - 0.5035
      - counter RTL
      - met
    * - counter_mid
      - at most 1 counts
-     - 0.6092
-     - 0.6092 (typ)
-     - 0.3908
+     - 0.6202
+     - 0.6202 (typ)
+     - 0.3798
      - counter RTL
      - met
    * - counter_high
      - at most 1 counts
-     - 0.7226
-     - 0.7226 (typ)
-     - 0.2774
+     - 0.9361
+     - 0.9361 (typ)
+     - 0.0639
      - counter RTL
      - met
    * - logic_bench
@@ -462,9 +462,9 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - cores_startup_mid
      - at least 300 mV
-     - 690.9
-     - 542.27 (slow_cold)
-     - 242.3
+     - 710.5
+     - 601.78 (slow_cold)
+     - 301.8
      - extracted core
      - met
    * - coil_l_low
@@ -525,51 +525,51 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - bias_line_drop
      - at most 30 mV
-     - 0.9816
-     - 3.7122 (slow)
-     - 26.29
+     - 1.004
+     - 3.8386 (slow)
+     - 26.16
      - extracted core, rest schematic
      - met
    * - bias_tail_low
      - at least 0.15 V
-     - 0.3635
-     - 0.25016 (slow_cold)
-     - 0.1002
+     - 0.3624
+     - 0.24926 (slow_cold)
+     - 0.09926
      - extracted core, rest schematic
      - met
    * - bias_tail_mid
      - at least 0.15 V
-     - 0.3508
-     - 0.2403 (slow_cold)
-     - 0.0903
+     - 0.3496
+     - 0.2392 (slow_cold)
+     - 0.0892
      - extracted core, rest schematic
      - met
    * - bias_tail_high
      - at least 0.15 V
-     - 0.3208
-     - 0.217 (slow_cold)
-     - 0.067
+     - 0.3193
+     - 0.21516 (slow_cold)
+     - 0.06516
      - extracted core, rest schematic
      - met
    * - divider_input_low
      - at least 150 mV
-     - 597.4
-     - 528.18 (slow)
-     - 378.2
+     - 577.7
+     - 491.87 (slow_cold)
+     - 341.9
      - extracted core, rest schematic
      - met
    * - divider_input_mid
      - at least 150 mV
-     - 583.1
-     - 505.41 (slow)
-     - 355.4
+     - 565.8
+     - 473.73 (slow)
+     - 323.7
      - extracted core, rest schematic
      - met
    * - divider_input_high
      - at least 150 mV
-     - 552.1
-     - 439.57 (slow)
-     - 289.6
+     - 539
+     - 411.54 (slow)
+     - 261.5
      - extracted core, rest schematic
      - met
    * - buffer_gain_16g
@@ -637,65 +637,65 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - test_path_vce
      - at most 1.6 V
-     - 1.299
-     - 1.3806 (fast)
-     - 0.2194
+     - 1.285
+     - 1.3792 (fast)
+     - 0.2208
      - schematic
      - met
    * - test_path_vce_hv
      - at most 2.2 V
-     - 1.577
-     - 1.7909 (fast)
-     - 0.4091
+     - 1.555
+     - 1.7967 (fast)
+     - 0.4033
      - schematic
      - met
    * - test_current
      - at most 30 mA
-     - 23.82
-     - 29.369 (fast)
-     - 0.631
+     - 23.01
+     - 29.487 (fast)
+     - 0.513
      - extracted core, rest schematic, counter RTL
      - met
    * - model_low_bottom
      - at most 18.2 GHz
      - 17.93
-     - 18.006 (fast)
-     - 0.194
+     - 18.005 (fast)
+     - 0.195
      - model
      - met
    * - model_low_top
      - at least 18.8 GHz
      - 19.27
-     - 18.991 (slow)
-     - 0.191
+     - 18.988 (slow)
+     - 0.188
      - model
      - met
    * - model_mid_bottom
      - at most 23.5 GHz
      - 23.18
-     - 23.318 (fast)
-     - 0.182
+     - 23.317 (fast)
+     - 0.183
      - model
      - met
    * - model_mid_top
      - at least 24.3 GHz
      - 24.9
-     - 24.485 (slow)
-     - 0.185
+     - 24.48 (slow)
+     - 0.18
      - model
      - met
    * - model_high_bottom
      - at most 34.3 GHz
      - 33.71
-     - 33.922 (fast)
-     - 0.378
+     - 33.935 (fast)
+     - 0.365
      - model
      - met
    * - model_high_top
      - at least 35.2 GHz
-     - 36.16
-     - 35.558 (slow)
-     - 0.358
+     - 36.15
+     - 35.542 (slow)
+     - 0.342
      - model
      - met
 
@@ -1120,15 +1120,18 @@ are given below.
      - 866.2
      - 1.25
 
-With 10 mismatch samples at typ, the osc_mid runs give 653.6 to 695.2 mV
-(signoff sim of osc_mid at typ, 2026-12-24). A sample that stopped on a
+With 10 mismatch samples at typ, the osc_mid runs give 697.9 to 723.8 mV
+(clean-clone CI run of commit abef3ae). A sample that stopped on a
 timestep too small in the buffer's cascode at commit 6cede77 (design failures,
 entry 33) runs through after the buffer's cascode clamps and the divider's
 rework. Which of the two changes cleared it was not tested.
 
-The core draws 8.06 mA in the high band at typ (idd, commit 6cede77). The tail
-Vds is least at slow_cold, 0.217 V in the high band (bias_dc). The varactor
-gate sees at most 1.62 V, at the high band's top end at fast (tune_high).
+The core draws 9.23 mA in the high band at typ (idd, clean-clone CI run of
+commit abef3ae), of which the bias block takes 2.6 mA: its mirrors run at
+400 uA and 1.6 mA for their noise (section 9.2), and the test reference copy at
+100 uA. The tail Vds is least at slow_cold, 0.215 V in the high band (bias_dc,
+same run). The varactor gate sees at most 1.60 V, at the high band's top end
+at fast (tune_high, same run).
 
 8 Counter layout
 ================
@@ -1340,7 +1343,7 @@ testbench, which must run as a command bench with cell = "sibro_cores".
 -----------
 
 The figures below come from ``signoff sim signoff/sibro.toml model --corner
-CORNER`` at each corner (commit e59862a), which fits the model and runs the
+CORNER`` at each corner (commit abef3ae), which fits the model and runs the
 extracted mid band as transistors at 0.6 V tuning for 2.5 ns from a 100 fC kick.
 The transistor frequency is read over the last 1 ns. The model's tuning ends
 are given first, at vtune 0.1 V and vdd - 0.1 V.
@@ -1353,29 +1356,30 @@ are given first, at vtune 0.1 V and vdd - 0.1 V.
      - Mid band
      - High band
    * - typ
-     - 17.94 to 19.28 GHz
-     - 23.19 to 24.92 GHz
-     - 33.73 to 36.18 GHz
+     - 17.93 to 19.27 GHz
+     - 23.18 to 24.90 GHz
+     - 33.71 to 36.15 GHz
    * - slow
-     - 17.80 to 19.00 GHz
-     - 22.96 to 24.50 GHz
-     - 33.40 to 35.59 GHz
+     - 17.79 to 18.99 GHz
+     - 22.94 to 24.48 GHz
+     - 33.36 to 35.54 GHz
    * - slow_cold
-     - 17.86 to 19.13 GHz
-     - 23.08 to 24.72 GHz
-     - 33.59 to 35.92 GHz
+     - 17.85 to 19.12 GHz
+     - 23.07 to 24.71 GHz
+     - 33.55 to 35.86 GHz
    * - fast
-     - 18.01 to 19.47 GHz
-     - 23.33 to 25.23 GHz
-     - 33.94 to 36.63 GHz
+     - 18.00 to 19.47 GHz
+     - 23.32 to 25.23 GHz
+     - 33.94 to 36.64 GHz
 
 Every band covers its window at every corner in the model, and the own rows
 model_low_bottom to model_high_top hold these ends to the windows. The ends lie
 within 0.6% of those of the transistor tuning benches in section 7.4. The
-closest end is the mid band's bottom at fast, 23.33 against 23.5 GHz.
+closest ends are the mid band's top at slow, 24.48 against 24.3 GHz, and its
+bottom at fast, 23.32 against 23.5 GHz.
 
-The agreement with the transistors and the phase-noise estimate are given
-below, with the CPU time of each run (/usr/bin/time, user and system).
+The agreement with the transistors is given below, with the CPU time of each
+run (/usr/bin/time, user and system).
 
 .. list-table::
    :header-rows: 1
@@ -1385,50 +1389,93 @@ below, with the CPU time of each run (/usr/bin/time, user and system).
      - Transistors
      - mid_error_pct
      - Amplitude, model and transistors
-     - Q
-     - F
-     - pn_1mhz_dbc
      - CPU time
    * - typ
-     - 23.979 GHz
-     - 23.976 GHz
-     - 0.013
-     - 672 and 673 mV
-     - 7.87
-     - 7.9
-     - -98.28
-     - 54 s
+     - 23.965 GHz
+     - 23.963 GHz
+     - 0.011
+     - 667 and 671 mV
+     - 137 s
    * - slow
-     - 23.843 GHz
-     - 23.825 GHz
-     - 0.073
-     - 576 and 572 mV
-     - 8.33
-     - 6.0
-     - -97.19
-     - 88 s
+     - 23.820 GHz
+     - 23.806 GHz
+     - 0.056
+     - 589 and 589 mV
+     - 146 s
    * - slow_cold
-     - 24.155 GHz
-     - 24.146 GHz
-     - 0.039
-     - 600 and 568 mV
-     - 7.63
-     - 7.9
-     - -98.29
-     - 62 s
+     - 24.123 GHz
+     - 24.127 GHz
+     - 0.016
+     - 646 and 620 mV
+     - 130 s
    * - fast
-     - 23.852 GHz
-     - 23.864 GHz
-     - 0.051
-     - 809 and 801 mV
-     - 7.78
-     - 11.9
-     - -99.18
-     - 66 s
+     - 23.818 GHz
+     - 23.820 GHz
+     - 0.010
+     - 748 and 741 mV
+     - 142 s
 
-The phase noise meets -92 dBc/Hz at every corner and the -98 dBc/Hz stretch at
-typ. The model's amplitude is 5.7% above the transistors' at slow_cold, which
-makes the estimate there about 0.5 dB low.
+The phase-noise estimate at 1 MHz from 23.9 GHz is given below by its two
+terms: Leeson's from the tank noise at the carrier, and the tail current's FM
+term from its noise S_I at 1 MHz and the pushing K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q
+     - F
+     - Leeson term
+     - sqrt(S_I)
+     - K
+     - Tail term
+     - pn_1mhz_dbc
+   * - typ
+     - 7.70
+     - 7.95
+     - -98.12 dBc/Hz
+     - 210 pA/rtHz
+     - 79.0 MHz/mA
+     - -98.60 dBc/Hz
+     - -95.35
+   * - slow
+     - 8.24
+     - 6.17
+     - -97.21 dBc/Hz
+     - 199 pA/rtHz
+     - -25.4 MHz/mA
+     - -108.94 dBc/Hz
+     - -96.93
+   * - slow_cold
+     - 7.53
+     - 8.35
+     - -98.64 dBc/Hz
+     - 249 pA/rtHz
+     - 51.3 MHz/mA
+     - -100.89 dBc/Hz
+     - -96.61
+   * - fast
+     - 7.57
+     - 11.30
+     - -98.62 dBc/Hz
+     - 215 pA/rtHz
+     - 116.6 MHz/mA
+     - -95.01 dBc/Hz
+     - -93.44
+
+The phase noise meets -92 dBc/Hz at every corner, least at fast, where the
+pushing is largest. The -98 dBc/Hz stretch at typ is missed. The tank's
+frequency rises with its current at three corners, as the larger swing lowers
+the varactors' average capacitance, and falls at slow, where the cores' own
+capacitance wins. The model's amplitude is 4.2% above the transistors' at
+slow_cold, which makes Leeson's term there about 0.4 dB low.
+
+The tail noise comes from the bias block's mirrors, each on a source resistor
+that drops 0.15 V, and from the tail units. In the model's tail noise run at
+fast the largest shares are the tail gate diode (105 pA/rtHz), the reference
+diode and its resistor (97 and 76 pA/rtHz) and the pMOS diode (82 pA/rtHz). Before the mirrors were degenerated, the same model read 558
+pA/rtHz and -87.03 dBc/Hz at fast (commit e76096f, design failures, entry
+71).
 
 The planted fault coarse_half_size draws every coarse varactor section at half
 size in the schematic and the layout alike. The model then places the low band

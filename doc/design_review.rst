@@ -463,6 +463,12 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - moderate
      - Ideal capacitors at about 0.1 fF/um on the signal nodes of every undrawn test-path leaf, each with its route beside it; the port route stays with the tank budget.
      - Every bench of the test path; pending (buffer_port_wire_load).
+   * - 46
+     - Phase-noise estimate omits the tail current's noise
+     - fast: mirror flicker noise, 558 pA/rtHz at 109 MHz/mA, gives -87.0 dBc/Hz
+     - serious
+     - FM term in the model; degenerated mirrors at 400 uA and 1.6 mA
+     - model, four corners: -93.4 to -96.9 dBc/Hz
 
 7 Found sound
 =============

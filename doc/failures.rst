@@ -774,3 +774,48 @@ between port swings; trapezoidal steps passed fast but stopped earlier at
 slow, and a step held at most 5 ps passed both. Both decks now hold the step
 at 5 ps, and make supply_order (commit 27ad4be with these bench changes)
 recorded 36 of 36 checks at four corners, at 132.8 CPU minutes.
+
+71 Phase noise over -92 dBc/Hz at fast once the tail current's noise counts
+===========================================================================
+
+The model's estimate applied Leeson's expression to the tank noise at the
+carrier and counted no noise at the offset. The bias mirrors' flicker noise
+reaches the tails, and the tank's frequency moves with the tail current, so
+that noise becomes FM. With the FM term in the model (commit e76096f, model
+bench at four corners) the bias block gave 558 pA/rtHz on the mid band's
+collector current at 1 MHz and fast, pushed at 109 MHz/mA, and the estimate
+read -87.03 dBc/Hz at fast, -89.72 at typ and -91.92 at slow_cold. The
+pMOS diode, 8 um by 0.25 um at 200 uA, gave 382 pA/rtHz of it and the
+reference diode 244.
+
+Longer gates alone, the pMOS pair 1 um long and the nMOS pair 2 um, brought
+the noise to 275 pA/rtHz, but the pMOS gate followed the 1 ns supply ramp
+through its gate-source capacitance, and the tail gate was still settling
+3.5 ns after the ramp, past the benches' kick at 3 ns. A capacitor from that
+gate to ground held it at the right level at slow_cold and typ, but not at
+fast or slow, where it then settled with a 2 ns time constant. Source
+resistors of 0.15 V on both mirror pairs at the former currents gave 246
+pA/rtHz, but the lower tail current at fast raised the pushing to 126
+MHz/mA and the estimate read -92.00 dBc/Hz there. With the pMOS stage at
+400 uA and the tail gate diode at 1.6 mA, 1.1 mA more in all, the noise is
+199 to 249 pA/rtHz and the estimate -93.44 dBc/Hz at fast, -95.35 at typ,
+-96.61 at slow_cold and -96.93 at slow (commit abef3ae). An nMOS pair
+0.5 um long settled late at power-up behind its resistors, so it stays at
+0.35 um.
+
+The test sinks copied the reference diode. Sinks with the same source
+resistors sat at 0.07 V Vds under their cascodes at slow_cold, so a pMOS
+copy near 100 uA now feeds a diode of the former reference's size, which the
+sinks copy as before. The copy moves by 12% over the corners, from the
+drain voltage of the second nMOS, and it is trimmed so that the test current
+at fast stays within its 30 mA: 29.49 mA (system, fast) against 29.37 mA.
+The sinks give 89, 96, 106 and 123 uA at slow_cold, slow, typ and fast,
+against 99, 104, 111 and 122 uA before, so the divider's benches, whose
+stand-in gives 100 uA, no longer bound the real sinks at slow and
+slow_cold; the whole-circuit run registers its edge at both.
+
+At slow the operating point of the model's low-band AC and driven runs then
+failed after minutes of gmin and source stepping, stuck at an off core's
+npn13G2. A 1 Tohm shunt on every node cleared the AC run but not the driven
+one; a least junction conductance of 0.1 nS clears both, and the model's
+decks carry it.

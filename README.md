@@ -39,36 +39,36 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit dfa7010, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit abef3ae, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 | Row | Limit | typ | Worst (where) | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| low_band_bottom | at most 18.2 GHz | 17.92 | 18.016 (fast) | 0.184 | extracted core, rest schematic | met |
-| low_band_top | at least 18.8 GHz | 19.29 | 18.974 (slow) | 0.174 | extracted core, rest schematic | met |
-| mid_band_bottom | at most 23.5 GHz | 23.15 | 23.342 (fast) | 0.158 | extracted core, rest schematic | met |
-| mid_band_top | at least 24.3 GHz | 24.89 | 24.433 (slow) | 0.133 | extracted core, rest schematic | met |
-| high_band_bottom | at most 34.3 GHz | 33.67 | 33.98 (fast) | 0.32 | extracted core, rest schematic | met |
-| high_band_top | at least 35.2 GHz | 36.14 | 35.475 (slow) | 0.275 | extracted core, rest schematic | met |
-| mid_band_bottom_stretch | at most 23 GHz | 23.15 | 23.342 (fast) | -0.342 | extracted core, rest schematic | missed (stretch) |
-| mid_band_top_stretch | at least 24.5 GHz | 24.89 | 24.433 (slow) | -0.067 | extracted core, rest schematic | missed (stretch) |
-| startup_low | at least 300 mV | 668.3 | 509.25 (slow_cold) | 209.2 | extracted core, rest schematic | met |
-| startup_mid | at least 300 mV | 688.1 | 525.08 (slow_cold) | 225.1 | extracted core, rest schematic | met |
-| startup_high | at least 300 mV | 699.7 | 508.48 (slow) | 208.5 | extracted core, rest schematic | met |
-| startup_mid_mismatch | at least 300 mV | 688.1 | 669.64 (typ sample 6) | 369.6 | extracted core, rest schematic | met |
-| vce_low | at most 1.6 V | 1.038 | 1.1008 (fast) | 0.4992 | extracted core, rest schematic | met |
-| vce_mid | at most 1.6 V | 1.083 | 1.1451 (fast) | 0.4549 | extracted core, rest schematic | met |
-| vce_high | at most 1.6 V | 1.157 | 1.2325 (fast) | 0.3675 | extracted core, rest schematic | met |
-| core_current | at most 10 mA | 8.047 | 8.0466 (typ) | 1.953 | extracted core, rest schematic | met |
+| low_band_bottom | at most 18.2 GHz | 17.92 | 18.012 (fast) | 0.188 | extracted core, rest schematic | met |
+| low_band_top | at least 18.8 GHz | 19.3 | 18.974 (slow) | 0.174 | extracted core, rest schematic | met |
+| mid_band_bottom | at most 23.5 GHz | 23.15 | 23.334 (fast) | 0.166 | extracted core, rest schematic | met |
+| mid_band_top | at least 24.3 GHz | 24.89 | 24.434 (slow) | 0.134 | extracted core, rest schematic | met |
+| high_band_bottom | at most 34.3 GHz | 33.67 | 33.99 (fast) | 0.31 | extracted core, rest schematic | met |
+| high_band_top | at least 35.2 GHz | 36.13 | 35.471 (slow) | 0.271 | extracted core, rest schematic | met |
+| mid_band_bottom_stretch | at most 23 GHz | 23.15 | 23.334 (fast) | -0.334 | extracted core, rest schematic | missed (stretch) |
+| mid_band_top_stretch | at least 24.5 GHz | 24.89 | 24.434 (slow) | -0.066 | extracted core, rest schematic | missed (stretch) |
+| startup_low | at least 300 mV | 686.6 | 577.66 (slow_cold) | 277.7 | extracted core, rest schematic | met |
+| startup_mid | at least 300 mV | 706.9 | 596.8 (slow_cold) | 296.8 | extracted core, rest schematic | met |
+| startup_high | at least 300 mV | 719.4 | 543.92 (slow) | 243.9 | extracted core, rest schematic | met |
+| startup_mid_mismatch | at least 300 mV | 706.9 | 697.91 (typ sample 6) | 397.9 | extracted core, rest schematic | met |
+| vce_low | at most 1.6 V | 1.044 | 1.0917 (fast) | 0.5083 | extracted core, rest schematic | met |
+| vce_mid | at most 1.6 V | 1.09 | 1.1346 (fast) | 0.4654 | extracted core, rest schematic | met |
+| vce_high | at most 1.6 V | 1.17 | 1.2194 (fast) | 0.3806 | extracted core, rest schematic | met |
+| core_current | at most 10 mA | 9.228 | 9.2276 (typ) | 0.7724 | extracted core, rest schematic | met |
 | divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | 0 | schematic | met |
 | divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | 0 | schematic | met |
-| phase_noise | at most -92 dBc/Hz | -98.02 | -96.953 (slow) | 4.953 | model | met |
-| phase_noise_stretch | at most -98 dBc/Hz | -98.02 | -98.023 (typ) | 0.023 | model | met (stretch) |
-| model_agreement | at most 2 % | 0.03521 | 0.090731 (slow) | 1.909 | model | met |
+| phase_noise | at most -92 dBc/Hz | -95.35 | -93.437 (fast) | 1.437 | model | met |
+| phase_noise_stretch | at most -98 dBc/Hz | -95.35 | -95.346 (typ) | -2.654 | model | missed (stretch) |
+| model_agreement | at most 2 % | 0.01091 | 0.055654 (slow) | 1.944 | model | met |
 | function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
 | function | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
-| counter_low | at most 1 counts | 0.459 | 0.459 (typ) | 0.541 | counter RTL | met |
-| counter_mid | at most 1 counts | 0.6092 | 0.6092 (typ) | 0.3908 | counter RTL | met |
-| counter_high | at most 1 counts | 0.7226 | 0.7226 (typ) | 0.2774 | counter RTL | met |
+| counter_low | at most 1 counts | 0.4965 | 0.4965 (typ) | 0.5035 | counter RTL | met |
+| counter_mid | at most 1 counts | 0.6202 | 0.6202 (typ) | 0.3798 | counter RTL | met |
+| counter_high | at most 1 counts | 0.9361 | 0.9361 (typ) | 0.0639 | counter RTL | met |
 | logic_bench | at most 0 failures | 0 | 0 (typ) | 0 | counter RTL | met |
 | logic_reset | at most 0 outputs | 0 | 0 (typ) | 0 | counter RTL | met |
 | flow_route | at most 0 violations | 0 | 0 (typ) | 0 | routed counter | met |
@@ -77,7 +77,7 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
 | flow_hold_slow | at least 0 ns | 0.2539 | 0.2539 (typ) | 0.2539 | routed counter | met |
 | flow_setup_fast | at least 0 ns | 4.814 | 4.814 (typ) | 4.814 | routed counter | met |
 | flow_hold_fast | at least 0 ns | 0.1058 | 0.1058 (typ) | 0.1058 | routed counter | met |
-| cores_startup_mid | at least 300 mV | 690.9 | 542.27 (slow_cold) | 242.3 | extracted core | met |
+| cores_startup_mid | at least 300 mV | 710.5 | 601.78 (slow_cold) | 301.8 | extracted core | met |
 
 <!-- results-end -->
 
@@ -96,20 +96,20 @@ met at every corner and sample except the stretch rows, and the own row
 varactor_q_high stands out of reach with three recorded attempts
 (runs/varactor_q_high).
 
-The clean-clone `.ci/run` of commit dfa7010, with an empty HOME on 8 cores and
-nothing else running, took 18.5 minutes and 108.7 CPU minutes (the user time
+The clean-clone `.ci/run` of commit abef3ae, with an empty HOME on 8 cores and
+nothing else running, took 28.2 minutes and 171.5 CPU minutes (the user time
 of `time .ci/run`). It ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for
 sibro (63 of 64 spec items, the open one varactor_q_high), with every planted
 fault caught: the bias-line gate, the half-size coarse varactor and the Gray
 count's synchroniser cut to 16 bits in sibro, and in sibro_cores a core's
 coupling group in its circuit and its base lines crossed in the layout.
-Commit 52f5fac, which changes only how three bench decks are written, was
-run the same way twice, with the same verdicts, faults caught and figure in
-every row of the tables above: once in 32.9 minutes and 183.2 CPU minutes,
-and once in 20.5 minutes and 123.7 CPU minutes. The CPU minutes
-of one run therefore vary by more than half on this machine with what else
-shares it, and one of the three runs is above the project's 150;
-signoff/pending keeps the budget open (ci_cpu_budget).
+Before the bias block's rework the same checks took 108.7 CPU minutes
+(commit dfa7010), and 183.2 and 123.7 CPU minutes in two runs of commit
+52f5fac whose figures were the same, so the CPU minutes of one run vary by
+more than half on this machine with what else shares it. The model bench's
+pushing runs add about 4 CPU minutes over the four corners. The run above is
+above the project's 150; signoff/pending keeps the budget open
+(ci_cpu_budget).
 
 ## Use
 
@@ -147,8 +147,9 @@ derate, and prints the figures of the flow bench, in about 2 CPU minutes.
 simulations of the extracted core at the typical corner, runs the mid band as
 transistors at 0.6 V tuning, and prints the model's tuning ends, its error
 against the transistors (mid_error_pct) and the phase-noise estimate at 1 MHz
-offset from 23.9 GHz (pn_1mhz_dbc). The datasheet's section 9 describes the
-model and gives its figures at every corner.
+offset from 23.9 GHz (pn_1mhz_dbc), which adds the tail current's noise as FM
+to Leeson's term. The datasheet's section 9 describes the model and gives its
+figures at every corner.
 
 Runs too long for CI are make targets that write their records to runs/:
 
