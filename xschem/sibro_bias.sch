@@ -821,7 +821,7 @@ N 1620 1780 1620 1800 {lab=test_ref}
 C {lab_pin.sym} 1620 1800 0 0 {name=l_M8_b sig_type=std_logic lab=test_ref}
 N 1620 1750 1640 1750 {lab=vdd}
 C {lab_pin.sym} 1640 1750 0 1 {name=l_M8_w sig_type=std_logic lab=vdd}
-T {test copy near 100 uA, 5% below a quarter of M3, which holds the test current at fast where the former reference held it} 1650 1730 0 0 0.2 0.2 {}
+T {test copy near 100 uA, about 4% below a quarter of M3 (2% narrower, R8 2% longer), which holds the test current at fast where the former reference held it} 1650 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 1750 0 0 {name=R8
 w=1e-6
 l=5.6e-6
