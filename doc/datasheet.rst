@@ -814,9 +814,15 @@ converter. While rst_n is low, band is 11 or tst is low, the divider is held in
 reset and div_clk stays low. The whole chain also waits for an arm timer, a
 15 fF capacitor charged from a mirror of ibias once tst, vtest and the bias are
 up, so that no latch is let go while its tail current is still rising. The hold
-line of stages 2 to 8 falls first; stage 1's follows through a 20 kohm, 37 fF
-delay, so stages 2 to 8 are always running before stage 1 first toggles and
-the first div_clk edge comes 128 input cycles after that toggle.
+line of stages 2 to 8 falls first and stage 1's follows through a 20 kohm,
+37 fF delay, so stages 2 to 8 are released before stage 1. With nominal
+devices the first div_clk edge comes 128 input cycles after stage 1's first
+toggle. At slow with mismatch a sample was seen failing this. The held outputs
+of the later stages had decayed towards balance before stage 1 was let go, so
+the first edge came early and the next interval was short before the chain
+settled to 256. The first edges after a release therefore do not measure the
+frequency. The reading over a gate opened as section 5 describes is not
+affected.
 
 Stage 1 is clocked by a limiter (sibro_divlim): an input pair on 2 mA, AC-coupled
 through 80 fF with a 3 mV built-in offset, and a cross-coupled pair whose tail
@@ -1084,7 +1090,10 @@ each corner, commit 6cede77). The tuning ends are given first.
      - 23.36 to 25.24 GHz
      - 34.00 to 36.52 GHz
 
-Every band covers its window at every corner. The closest ends are the mid
+Every band covers its window at every corner with no wire load on the route
+to the buffer's taps. With the 5 fF estimate on each port, the three band tops
+at slow fall below their limits (signoff/pending, buffer_port_wire_load).
+Without it, the closest ends are the mid
 band's bottom at fast and top at slow, 0.6% inside the window, and the high
 band's ends at fast and slow, 0.9% inside.
 

@@ -366,7 +366,7 @@ switch once fired (g at 2.08 to 2.65 V) and the held chain with vtest 5 ns
 ahead of vdd.
 
 6 Review of the drawn core and of the test-path plan
-===================================================
+====================================================
 
 The drawn core was read from a clean-clone CI run, the make targets' records
 and a few reruns, and the plan for the test path was read with the last CI
@@ -469,6 +469,12 @@ below names the run that covers it. Findings 43 (the drawn front's pins) and
      - serious
      - FM term in the model; degenerated mirrors at 400 uA and 1.6 mA
      - model, four corners: -93.4 to -96.9 dBc/Hz
+   * - 47
+     - Early first divider edges after a release
+     - slow, one mismatch sample at 36 and 17.5 GHz: early first edge, short next interval
+     - moderate
+     - None in the circuit; the datasheet says first edges do not measure frequency
+     - No bench
 
 7 Found sound
 =============

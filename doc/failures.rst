@@ -620,13 +620,15 @@ a timestep too small when the hold lines fell. The reset is now cascoded (a
 second npn13G2 with its base on vtest), a 100 kohm rhigh bleeds its middle
 node to the tail, and the entry bench shunts every node with 1 Tohm.
 
-57 A wire load on the tank ports moved the mid band
-===================================================
+57 A wire load on the tank ports moved the band tops
+====================================================
 
-With 5 fF on each of the buffer's four port wires, tune_mid's top fell from
-24.43 to 24.17 GHz at slow, below its 24.3 GHz limit. The route belongs to
-the tank budget, so the estimate is not in the buffer's schematic; it is open
-until the front is drawn (signoff/pending, buffer_port_wire_load).
+With 5 fF on each of the buffer's four port wires, the tops of all three
+bands fell below their limits at slow. tune_mid's fell from 24.43 to 24.17 GHz,
+against its 24.3 GHz limit, and the low and high bands' tops also fell below
+theirs. The route belongs to the tank budget, so the estimate is not in the
+buffer's schematic. It is open until the front is drawn (signoff/pending,
+buffer_port_wire_load).
 
 58 A wavering stage-1 transition read as no toggle
 ==================================================
@@ -819,3 +821,15 @@ failed after minutes of gmin and source stepping, stuck at an off core's
 npn13G2. A 1 Tohm shunt on every node cleared the AC run but not the driven
 one; a least junction conductance of 0.1 nS clears both, and the model's
 decks carry it.
+
+72 Early first divider edges after a release at slow with mismatch
+==================================================================
+
+With the tank at 300 mV in the band's mode pattern, driven through the buffer
+on the real bias, one mismatch sample at slow gave an early first div_clk edge
+at 36 GHz and again at 17.5 GHz, followed by a short interval before the chain
+settled to 256 input cycles. Stages 2 to 8 are released before stage 1, and
+their held outputs had decayed towards balance by the time stage 1 was let
+go. The circuit is unchanged, and the datasheet (section 6) states that the
+first edges after a release do not measure the frequency. The reading over a
+gate is not affected.

@@ -91,8 +91,9 @@ schematic, the counter's RTL or routed gates, or the extracted core with the
 rest schematic). The datasheet (doc/datasheet.rst) gives the pins, the band
 table, the tuning curves and every row, the project's own rows included, with
 the run that made it. Rows that are not met, and the project's own open
-findings, are listed in signoff/pending. In the run above every locked row is
-met at every corner and sample except the stretch rows, and the own row
+findings, are listed in signoff/pending. In the run above, with no wire load
+on the route to the buffer's taps, every locked row is met at every corner
+and sample except the stretch rows, and the own row
 varactor_q_high stands out of reach with three recorded attempts
 (runs/varactor_q_high).
 
