@@ -1481,10 +1481,10 @@ slow_cold, which makes Leeson's term there about 0.4 dB low.
 
 The tail noise comes from the bias block's mirrors, each on a source resistor
 that drops 0.15 V, and from the tail units. In the model's tail noise run at
-fast the largest shares are the tail gate diode (105 pA/rtHz), the reference
-diode and its resistor (97 and 76 pA/rtHz) and the pMOS diode (82 pA/rtHz). Before the mirrors were degenerated, the same model read 558
-pA/rtHz and -87.03 dBc/Hz at fast (commit e76096f, design failures, entry
-71).
+fast (clean-clone CI run of commit a27fd12) the largest shares are the tail
+gate diode (105 pA/rtHz), the reference diode and its resistor (97 and 76
+pA/rtHz) and the pMOS diode (82 pA/rtHz), of 215 pA/rtHz in all. Design
+failures, entry 71, gives the noise before the mirrors were degenerated.
 
 The planted fault coarse_half_size draws every coarse varactor section at half
 size in the schematic and the layout alike. The model then places the low band

@@ -104,15 +104,14 @@ sibro (63 of 64 spec items, the open one varactor_q_high), with every planted
 fault caught: the bias-line gate, the half-size coarse varactor and the Gray
 count's synchroniser cut to 16 bits in sibro, and in sibro_cores a core's
 coupling group in its circuit and its base lines crossed in the layout.
-Before the bias block's rework the same checks took 108.7 CPU minutes
-(commit dfa7010), and 183.2 and 123.7 CPU minutes in two runs of commit
-52f5fac whose figures were the same, so the CPU minutes of one run vary by
-more than half on this machine with what else shares it. A clean-clone run
-of commit a27fd12, which changed only documents, took 33.2 minutes and 204.4
-CPU minutes with the same verdicts. The model bench's
-pushing runs add about 4 CPU minutes over the four corners. The run above is
-above the project's 150; signoff/pending keeps the budget open
-(ci_cpu_budget).
+A clean-clone run of commit a27fd12, which changed only documents, took
+33.2 minutes and 204.4 CPU minutes with the same verdicts. The model bench's
+pushing runs add about 4 CPU minutes over the four corners. Before the bias
+block's rework the same checks took 108.7 CPU minutes (commit dfa7010), and
+183.2 and 123.7 CPU minutes in two runs of commit 52f5fac whose figures were
+the same, so the CPU minutes of one run vary by more than half on this
+machine with what else shares it. Both runs of the present circuit are above
+the project's 150, and signoff/pending keeps the budget open (ci_cpu_budget).
 
 ## Use
 
