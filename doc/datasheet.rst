@@ -213,7 +213,7 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 20 10 20 10 22
+   :widths: 16 18 8 18 8 20 12
 
    * - Row
      - Limit

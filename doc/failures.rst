@@ -449,7 +449,7 @@ which see at most 2.6 GHz, take the latch at half the tail and twice the load
 (sibro_div2l), for the same swing.
 
 42 Test mirrors starved the divider at slow
-==========================================
+===========================================
 
 In the whole-circuit run at slow the divider's stages 4 to 8 toggled out of
 turn and div_clk never rose (system, slow), although the div bench divided at
@@ -461,7 +461,7 @@ mirrors give 104 uA at slow, 111 uA at typ and 123 uA at fast (DC runs of the
 bias block with a pMOS diode load).
 
 43 Whole-circuit run stopped at typ after the divider's rework
-=============================================================
+==============================================================
 
 With xtrtol at 7 the typical whole-circuit run stopped at 12.9 ns on a
 timestep too small in a core npn13G2. An xtrtol of 5 and a reltol of 5e-4
@@ -665,7 +665,7 @@ failed): 23.7 mA at typ and 29.3 mA at fast (system, at the commit that made the
 change, with the extracted core and the rest schematic).
 
 61 The first-edge bench ended at the converter's edge
-====================================================
+=====================================================
 
 At slow_cold the converter takes about 1.0 ns from stage 8's edge to div_clk,
 and the 36 GHz run of div_start ended 7 ps after div_clk rose. The 2 fF wire
@@ -674,7 +674,7 @@ found no div_clk edge at either frequency. The runs now end about 1 ns after
 the latest expected edge (18 and 14.5 ns).
 
 62 One mismatch sample of the idle chain free-runs at 125 C
-==========================================================
+===========================================================
 
 With the 2.0 kohm tail, one of the ten mismatch samples of divider_idle at
 slow gave 2 div_clk edges at 0, 50 and 100 mV of static offset, while the

@@ -153,7 +153,7 @@ def markdown(label, lines):
 
 def restructured(label, lines):
     text = [f"From {label}. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.", "",
-            ".. list-table::", "   :header-rows: 1", "   :widths: 18 20 10 20 10 22", "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 16 18 8 18 8 20 12", "",
             "   * - Row", "     - Limit", "     - typ", "     - Worst (where)", "     - Margin", "     - Netlist", "     - Status"]
     for line in lines:
         text.append(f"   * - {line[0]}")
