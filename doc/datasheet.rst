@@ -1040,8 +1040,8 @@ band still starts with at least 505.8 mV (osc_high, slow, same run).
 The extracted core starts in the mid band at every corner with the coil model,
 the bias block and sel1 driven through a kit buffer cell. The figures below
 come from cores_mid (vtune at vdd/2) in the signoff run of
-signoff/sibro_cores.toml at commit 6cede77, which passes DRC, LVS, the row and
-both faults.
+signoff/sibro_cores.toml at commit 6cede77, which passes the sign-off's DRC and
+LVS, the row and both faults.
 
 .. list-table::
    :header-rows: 1

@@ -223,9 +223,9 @@ were moved out and the halves spread to 2.73 um, which leaves the poly heads
 ==================================
 
 The six 10 x 10 um decoupling capacitors were stacked at 11.2 um, which left
-their TopMetal1 plates 1.6 um apart against 1.64 um (TM1.b). They now sit at
-11.45 um, and their bottom plates are joined by a metal 5 strip on their left
-edges.
+their TopMetal1 plates 1.6 um apart against 1.64 um (TM1.b). They were moved
+to 11.45 um, and their bottom plates joined by a metal 5 strip on their left
+edges; entry 73 gives their present pitch.
 
 24 High band started late on the extracted core
 ===============================================
@@ -833,3 +833,16 @@ their held outputs had decayed towards balance by the time stage 1 was let
 go. The circuit is unchanged, and the datasheet (section 6) states that the
 first edges after a release do not measure the frequency. The reading over a
 gate is not affected.
+
+73 Decoupling capacitors' bottom plates too close
+=================================================
+
+At an 11.45 um pitch the 11.2 um metal 5 bottom plates of the six decoupling
+capacitors stood 0.25 um apart along 10.9 um. Metal 5 lines wider than 10 um
+with a parallel run over 10 um need 0.6 um (M5.f), so the five gaps broke the
+rule. The sign-off's DRC passed the cell, and so did the kit's KLayout deck
+run by hand on it: the deck measures the layer against its own wide part, and
+the plates and their joining strip are one polygon that holds that part. The
+capacitors now stand at 11.8 um, 0.6 um apart, with the lowest one moved down
+so that the top one stays where it was. cores_mid at typ on the extracted
+core reads 710.5 mV and 24.212 GHz at both pitches (signoff sim of each).

@@ -498,9 +498,12 @@ rect m2 $vss_mid 0 [expr {$vss_mid + 0.6}] [expr {$tail_top}]
 # ---------------------------------------------------------------------------
 
 # The bottom plates of the six decoupling capacitors are joined on their
-# left edges and tied to the vss spine below the lowest one.
-set decap_base 66.0
-set decap_pitch 11.45
+# left edges and tied to the vss spine below the lowest one. The metal 5
+# bottom plates are 11.2 um square, wider than 10 um, so at an 11.8 um pitch
+# they stand 0.6 um apart (M5.f); the base keeps the top one 1.55 um below
+# the top edge.
+set decap_base 64.25
+set decap_pitch 11.8
 rect m2 $vss_x 0 [expr {$vss_x + 1.0}] [expr {$var_base + 8 * $var_pitch + 2.0}]
 rect m2 $vss_mid 0 [expr {$vss_x + 1.0}] 1.2
 label_at vss m2 $vss_mid 0 [expr {$vss_mid + 0.6}] 1.0
