@@ -955,7 +955,7 @@ emitter lines through risers on both sides.
 
 .. figure:: layout_cores.png
 
-   The drawn core (make picture, from the layout of commit 6cede77).
+   The drawn core (make picture, from the layout of commit 06903d2).
    Varactor rows at the top edge, core rows, tail units at the bottom,
    decoupling capacitors and control lines on the right.
 
