@@ -209,7 +209,7 @@ sign-off pending list says which corner and why.
 
 .. results-begin
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit abef3ae, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit af35520, 2026-12-26, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - missed (stretch)
    * - startup_low
      - at least 300 mV
-     - 686.6
+     - 686.2
      - 577.66 (slow_cold)
      - 277.7
      - extracted core, rest schematic
@@ -288,29 +288,29 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
    * - startup_mid
      - at least 300 mV
      - 706.9
-     - 596.8 (slow_cold)
-     - 296.8
+     - 596.69 (slow_cold)
+     - 296.7
      - extracted core, rest schematic
      - met
    * - startup_high
      - at least 300 mV
      - 719.4
-     - 543.92 (slow)
+     - 543.91 (slow)
      - 243.9
      - extracted core, rest schematic
      - met
    * - startup_mid_mismatch
      - at least 300 mV
      - 706.9
-     - 697.91 (typ sample 6)
+     - 697.88 (typ sample 6)
      - 397.9
      - extracted core, rest schematic
      - met
    * - vce_low
      - at most 1.6 V
      - 1.044
-     - 1.0917 (fast)
-     - 0.5083
+     - 1.0918 (fast)
+     - 0.5082
      - extracted core, rest schematic
      - met
    * - vce_mid
@@ -350,22 +350,22 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - phase_noise
      - at most -92 dBc/Hz
-     - -95.35
-     - -93.437 (fast)
-     - 1.437
+     - -95.34
+     - -93.435 (fast)
+     - 1.435
      - model
      - met
    * - phase_noise_stretch
      - at most -98 dBc/Hz
-     - -95.35
-     - -95.346 (typ)
-     - -2.654
+     - -95.34
+     - -95.341 (typ)
+     - -2.659
      - model
      - missed (stretch)
    * - model_agreement
      - at most 2 %
-     - 0.01091
-     - 0.055654 (slow)
+     - 0.01075
+     - 0.055633 (slow)
      - 1.944
      - model
      - met
@@ -385,23 +385,23 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
      - met
    * - counter_low
      - at most 1 counts
-     - 0.4965
-     - 0.4965 (typ)
-     - 0.5035
+     - 0.4971
+     - 0.4971 (typ)
+     - 0.5029
      - counter RTL
      - met
    * - counter_mid
      - at most 1 counts
-     - 0.6202
-     - 0.6202 (typ)
-     - 0.3798
+     - 0.6205
+     - 0.6205 (typ)
+     - 0.3795
      - counter RTL
      - met
    * - counter_high
      - at most 1 counts
-     - 0.9361
-     - 0.9361 (typ)
-     - 0.0639
+     - 0.9348
+     - 0.9348 (typ)
+     - 0.0652
      - counter RTL
      - met
    * - logic_bench
@@ -554,20 +554,20 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
    * - divider_input_low
      - at least 150 mV
      - 577.7
-     - 491.87 (slow_cold)
-     - 341.9
+     - 491.84 (slow_cold)
+     - 341.8
      - extracted core, rest schematic
      - met
    * - divider_input_mid
      - at least 150 mV
      - 565.8
-     - 473.73 (slow)
-     - 323.7
+     - 473.75 (slow)
+     - 323.8
      - extracted core, rest schematic
      - met
    * - divider_input_high
      - at least 150 mV
-     - 539
+     - 538.9
      - 411.54 (slow)
      - 261.5
      - extracted core, rest schematic
@@ -673,8 +673,8 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
    * - model_mid_bottom
      - at most 23.5 GHz
      - 23.18
-     - 23.317 (fast)
-     - 0.183
+     - 23.318 (fast)
+     - 0.182
      - model
      - met
    * - model_mid_top

@@ -39,7 +39,7 @@ which a production tester reads against a 100 MHz reference.
 
 <!-- results-begin -->
 
-From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit abef3ae, 2026-12-25, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
+From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/run on a clean clone of commit af35520, 2026-12-26, with the drawn core extracted in every bench that places it. Worst is over every corner and sample that the row is judged at, and the margin is its distance inside the nearer limit, in the row's unit.
 
 | Row | Limit | typ | Worst (where) | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -51,24 +51,24 @@ From the signoff runs of signoff/sibro.toml and signoff/sibro_cores.toml in .ci/
 | high_band_top | at least 35.2 GHz | 36.13 | 35.471 (slow) | 0.271 | extracted core, rest schematic | met |
 | mid_band_bottom_stretch | at most 23 GHz | 23.15 | 23.334 (fast) | -0.334 | extracted core, rest schematic | missed (stretch) |
 | mid_band_top_stretch | at least 24.5 GHz | 24.89 | 24.434 (slow) | -0.066 | extracted core, rest schematic | missed (stretch) |
-| startup_low | at least 300 mV | 686.6 | 577.66 (slow_cold) | 277.7 | extracted core, rest schematic | met |
-| startup_mid | at least 300 mV | 706.9 | 596.8 (slow_cold) | 296.8 | extracted core, rest schematic | met |
-| startup_high | at least 300 mV | 719.4 | 543.92 (slow) | 243.9 | extracted core, rest schematic | met |
-| startup_mid_mismatch | at least 300 mV | 706.9 | 697.91 (typ sample 6) | 397.9 | extracted core, rest schematic | met |
-| vce_low | at most 1.6 V | 1.044 | 1.0917 (fast) | 0.5083 | extracted core, rest schematic | met |
+| startup_low | at least 300 mV | 686.2 | 577.66 (slow_cold) | 277.7 | extracted core, rest schematic | met |
+| startup_mid | at least 300 mV | 706.9 | 596.69 (slow_cold) | 296.7 | extracted core, rest schematic | met |
+| startup_high | at least 300 mV | 719.4 | 543.91 (slow) | 243.9 | extracted core, rest schematic | met |
+| startup_mid_mismatch | at least 300 mV | 706.9 | 697.88 (typ sample 6) | 397.9 | extracted core, rest schematic | met |
+| vce_low | at most 1.6 V | 1.044 | 1.0918 (fast) | 0.5082 | extracted core, rest schematic | met |
 | vce_mid | at most 1.6 V | 1.09 | 1.1346 (fast) | 0.4654 | extracted core, rest schematic | met |
 | vce_high | at most 1.6 V | 1.17 | 1.2194 (fast) | 0.3806 | extracted core, rest schematic | met |
 | core_current | at most 10 mA | 9.228 | 9.2276 (typ) | 0.7724 | extracted core, rest schematic | met |
 | divider_ratio | at least 256, at most 256 cycles | 256 | 256 (typ) | 0 | schematic | met |
 | divider_ratio_mismatch | at least 256, at most 256 cycles | 256 | 256 (typ sample 1) | 0 | schematic | met |
-| phase_noise | at most -92 dBc/Hz | -95.35 | -93.437 (fast) | 1.437 | model | met |
-| phase_noise_stretch | at most -98 dBc/Hz | -95.35 | -95.346 (typ) | -2.654 | model | missed (stretch) |
-| model_agreement | at most 2 % | 0.01091 | 0.055654 (slow) | 1.944 | model | met |
+| phase_noise | at most -92 dBc/Hz | -95.34 | -93.435 (fast) | 1.435 | model | met |
+| phase_noise_stretch | at most -98 dBc/Hz | -95.34 | -95.341 (typ) | -2.659 | model | missed (stretch) |
+| model_agreement | at most 2 % | 0.01075 | 0.055633 (slow) | 1.944 | model | met |
 | function_typ | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
 | function | at least 1, at most 1 edges | 1 | 1 (typ) | 0 | extracted core, rest schematic, counter RTL | met |
-| counter_low | at most 1 counts | 0.4965 | 0.4965 (typ) | 0.5035 | counter RTL | met |
-| counter_mid | at most 1 counts | 0.6202 | 0.6202 (typ) | 0.3798 | counter RTL | met |
-| counter_high | at most 1 counts | 0.9361 | 0.9361 (typ) | 0.0639 | counter RTL | met |
+| counter_low | at most 1 counts | 0.4971 | 0.4971 (typ) | 0.5029 | counter RTL | met |
+| counter_mid | at most 1 counts | 0.6205 | 0.6205 (typ) | 0.3795 | counter RTL | met |
+| counter_high | at most 1 counts | 0.9348 | 0.9348 (typ) | 0.0652 | counter RTL | met |
 | logic_bench | at most 0 failures | 0 | 0 (typ) | 0 | counter RTL | met |
 | logic_reset | at most 0 outputs | 0 | 0 (typ) | 0 | counter RTL | met |
 | flow_route | at most 0 violations | 0 | 0 (typ) | 0 | routed counter | met |
@@ -97,21 +97,22 @@ and sample except the stretch rows, and the own row
 varactor_q_high stands out of reach with three recorded attempts
 (runs/varactor_q_high).
 
-The clean-clone `.ci/run` of commit abef3ae, with an empty HOME on 8 cores and
-nothing else running, took 28.2 minutes and 171.5 CPU minutes (the user time
+The clean-clone `.ci/run` of commit af35520, with an empty HOME on 8 cores and
+nothing else running, took 27.7 minutes and 169.3 CPU minutes (the user time
 of `time .ci/run`). It ended SIGNOFF PASS for sibro_cores and SIGNOFF OPEN for
 sibro (63 of 64 spec items, the open one varactor_q_high), with every planted
 fault caught: the bias-line gate, the half-size coarse varactor and the Gray
 count's synchroniser cut to 16 bits in sibro, and in sibro_cores a core's
 coupling group in its circuit and its base lines crossed in the layout.
-A clean-clone run of commit a27fd12, which changed only documents, took
-33.2 minutes and 204.4 CPU minutes with the same verdicts. The model bench's
-pushing runs add about 4 CPU minutes over the four corners. Before the bias
-block's rework the same checks took 108.7 CPU minutes (commit dfa7010), and
-183.2 and 123.7 CPU minutes in two runs of commit 52f5fac whose figures were
-the same, so the CPU minutes of one run vary by more than half on this
-machine with what else shares it. Both runs of the present circuit are above
-the project's 150, and signoff/pending keeps the budget open (ci_cpu_budget).
+Runs of the same checks on the earlier layout took 171.5 CPU minutes (28.2
+minutes, commit abef3ae) and 204.4 (33.2 minutes, commit a27fd12, which
+changed only documents), with the same verdicts. The model bench's pushing
+runs add about 4 CPU minutes over the four corners. Before the bias block's
+rework the same checks took 108.7 CPU minutes (commit dfa7010), and 183.2 and
+123.7 CPU minutes in two runs of commit 52f5fac whose figures were the same,
+so the CPU minutes of one run vary by more than half on this machine with
+what else shares it. Every run of the present circuit is above the project's
+150, and signoff/pending keeps the budget open (ci_cpu_budget).
 
 ## Use
 
